@@ -12,6 +12,9 @@ MINIMUM_PERIODS = 4
 # Spread of time steps accepted as uniform, as a fraction of the step
 STEP_TOLERANCE = 0.01
 
+# Distance between a record's fundamental and the stated test frequency, as a fraction
+FREQUENCY_TOLERANCE = 0.01
+
 
 class MeasureError(Exception):
     """A bench file or a response from which no figure can be taken."""
@@ -149,6 +152,13 @@ def corner_frequency(frequency, gain):
             "the gain never falls 3 dB below its value at the lowest frequency")
     k = below[0]
 
+    # refuse a response that comes back
+    above = np.flatnonzero(gain[k:] > level)
+    if above.size:
+        raise MeasureError(
+            "the gain rises above its -3 dB level again at "
+            f"{frequency[k + above[0]]:.4g} Hz, after falling through it")
+
     # interpolate dB against log frequency
     decibels = 20 * np.log10(gain[k - 1:k + 1])
     return log_crossing(frequency[k - 1:k + 1], decibels, 20 * math.log10(level))
@@ -193,8 +203,11 @@ def tian_loop_gain(v1, i1, v2, i2):
 def phase_margin(frequency, loop_gain):
     """Return (phase margin in degrees, crossover frequency in Hz) of a loop gain.
 
-    The margin is 180 degrees plus the unwrapped phase of T where |T| first
-    falls through 1, both interpolated in log frequency.
+    The margin is 180 degrees plus the phase of T at a frequency where |T|
+    passes through 1, interpolated in log frequency. The phase is unwrapped
+    from the lowest frequency, where T must be positive in its real part.
+    Where |T| passes through 1 more than once, the least margin is returned
+    with its crossover.
     """
     frequency = check_frequency(frequency)
     loop_gain = np.asarray(loop_gain, dtype=complex)
@@ -205,21 +218,31 @@ def phase_margin(frequency, loop_gain):
     magnitude = np.abs(loop_gain)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
 
-    # find the first point below unity
+    # check the loop at the lowest frequency
     if magnitude[0] < 1:
         raise MeasureError("|T| is below 1 at the lowest frequency")
-    below = np.flatnonzero(magnitude < 1)
-    if below.size == 0:
-        raise MeasureError("|T| never falls through 1 within the data")
-    k = below[0]
+    if loop_gain[0].real <= 0:
+        raise MeasureError(
+            "the loop gain is negative at the lowest frequency "
+            f"(phase {phase[0]:.1f} deg), so the loop is not a negative-feedback "
+            "loop or its probe is reversed")
 
-    # interpolate the crossover and its phase
-    window = slice(k - 1, k + 1)
-    log_magnitude = np.log10(magnitude[window])
-    crossover = log_crossing(frequency[window], log_magnitude, 0.0)
-    fraction = -log_magnitude[0] / (log_magnitude[1] - log_magnitude[0])
-    crossover_phase = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
-    return 180 + crossover_phase, crossover
+    # find every passage through unity
+    log_magnitude = np.log10(magnitude)
+    above = log_magnitude >= 0
+    passages = np.flatnonzero(above[:-1] != above[1:])
+    if passages.size == 0:
+        raise MeasureError("|T| never falls through 1 within the data")
+
+    # interpolate each crossover and its phase
+    results = []
+    for k in passages:
+        window = slice(k, k + 2)
+        crossover = log_crossing(frequency[window], log_magnitude[window], 0.0)
+        fraction = -log_magnitude[k] / (log_magnitude[k + 1] - log_magnitude[k])
+        crossover_phase = phase[k] + fraction * (phase[k + 1] - phase[k])
+        results.append((180 + crossover_phase, crossover))
+    return min(results)
 
 
 # Harmonic distortion
@@ -268,6 +291,47 @@ def harmonics(time, signal, frequency, count=3):
     orders = np.arange(1, count + 1)
     kernel = np.exp(-2j * np.pi * frequency * np.outer(orders, t))
     return 2 * (kernel @ (weight * x)) / weight.sum()
+
+
+def dominant_frequency(time, signal):
+    """Return the frequency in Hz of the strongest line of a uniformly sampled signal.
+
+    The mean is taken out, a Hann taper applied and the spectrum padded
+    sixteen times; the peak is placed by a parabola through the log
+    magnitudes of its three highest bins.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape or time.size < 8:
+        raise MeasureError("the record is too short to find its fundamental")
+    step = (time[-1] - time[0]) / (time.size - 1)
+
+    # transform the tapered signal
+    padding = 16
+    size = 1 << int(math.ceil(math.log2(padding * time.size)))
+    taper = np.hanning(time.size)
+    spectrum = np.abs(np.fft.rfft((signal - signal.mean()) * taper, size))
+
+    # skip the bins that the mean leaks into
+    lowest = 2 * size // time.size
+    if spectrum.size < lowest + 3 or not np.any(spectrum[lowest:] > 0):
+        raise MeasureError("the record holds no line to take as its fundamental")
+    k = lowest + int(np.argmax(spectrum[lowest:-1]))
+
+    # place the peak between bins
+    left, middle, right = np.log(spectrum[k - 1:k + 2] + 1e-300)
+    curvature = left - 2 * middle + right
+    offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    return (k + offset) / (size * step)
+
+
+def check_fundamental(time, signal, frequency, name):
+    """Fail unless the strongest line of the signal lies at the stated frequency."""
+    found = dominant_frequency(time, signal)
+    if abs(found / frequency - 1) > FREQUENCY_TOLERANCE:
+        raise MeasureError(
+            f"the fundamental of {name} lies at {found / 1e3:.4g} kHz, not at the "
+            f"stated {frequency / 1e3:.4g} kHz")
 
 
 def signed_gain(output_amplitude, input_amplitude):
@@ -345,6 +409,10 @@ def measure_hd3(path, frequency):
     """Return HD3, HD2 and the signed gain at the test frequency of a transient file."""
     table = read_table(path, "time", real_vectors=["iout", "iin"])
     try:
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise MeasureError("the test frequency must be positive")
+        for name in ("iout", "iin"):
+            check_fundamental(table["time"], table[name], frequency, name)
         out1, out2, out3 = harmonics(table["time"], table["iout"], frequency)
         in1, = harmonics(table["time"], table["iin"], frequency, count=1)
         if out1 == 0:

@@ -348,3 +348,60 @@ def test_module_runs_from_the_command_line(tmp_path):
                          capture_output=True, text=True)
     assert bad.returncode != 0 and bad.stdout == ""
     assert bad.stderr.startswith("nitcur.measure corner: error:")
+
+
+# Cases that once gave a plausible figure
+
+
+def crossing_loop(phase_points):
+    """Return a loop gain that crosses unity near 1.05, 3.3 and 10.5 MHz.
+
+    log10|T| is a cubic in log10 f with roots at 6.02, 6.52 and 7.02, and the
+    phase is linear in log10 f between the given (log10 f, degrees) points.
+    """
+    x = np.log10(GRID)
+    magnitude = 10 ** (-0.5 * (x - 6.02) * (x - 6.52) * (x - 7.02))
+    points, degrees = zip(*phase_points)
+    phase = np.interp(x, points, degrees)
+    crossings = np.array([6.02, 6.52, 7.02])
+    margins = 180 + np.interp(crossings, points, degrees)
+    return magnitude * np.exp(1j * np.radians(phase)), 10 ** crossings, margins
+
+
+@pytest.mark.parametrize("phase_points", [
+    [(3, -20), (6.0, -95.4), (6.5, -150), (7.0, -235), (9, -300)],
+    [(3, -20), (6.0, -200), (6.5, -150), (7.0, -95.4), (9, -120)],
+])
+def test_margin_is_the_worst_of_all_crossings(phase_points):
+    loop_gain, crossings, margins = crossing_loop(phase_points)
+    worst = int(np.argmin(margins))
+    margin, crossover = measure.phase_margin(GRID, loop_gain)
+    assert margin == pytest.approx(margins[worst], abs=0.5)
+    assert crossover == pytest.approx(crossings[worst], rel=0.02)
+
+
+def test_margin_refuses_a_sign_inverted_loop():
+    loop = AmplifierLoop()
+    with pytest.raises(measure.MeasureError, match="negative at the lowest frequency"):
+        measure.phase_margin(GRID, -loop.loop_gain(GRID))
+
+
+def test_corner_refuses_a_response_that_comes_back():
+    bump = 0.9 * np.exp(-((np.log10(GRID) - 7.3) / 0.05) ** 2)
+    response = first_order(GRID, 0.9e6) + bump
+    with pytest.raises(measure.MeasureError, match="rises above its -3 dB level again"):
+        measure.corner_frequency(GRID, response)
+
+
+@pytest.mark.parametrize("stated", ["1.1e5", "9e4", "2e5"])
+def test_harmonics_refuse_a_frequency_the_record_does_not_hold(tmp_path, capsys, stated):
+    time, iout, iin = tone_record(0.98, 10e-9, periods=10)
+    path = write_wrdata(tmp_path / "tran.txt", "time", time, iout=iout, iin=iin)
+    code, out, err = run_main(["hd3", path, "--frequency", stated], capsys)
+    assert code == 1 and out == ""
+    assert "fundamental of iout lies at 100 kHz" in err
+
+
+def test_dominant_frequency_of_a_known_tone():
+    time, iout, _ = tone_record(0.98, 10e-9, periods=10, frequency=123.4e3)
+    assert measure.dominant_frequency(time, iout) == pytest.approx(123.4e3, rel=2e-3)
