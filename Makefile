@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff response
+.PHONY: test unit signoff response crossings
 
 # run the unit tests, then sign-off on every configuration
 test: unit signoff
@@ -22,3 +22,7 @@ signoff:
 response:
 	signoff sim signoff/nitcur.toml ac --corner tt
 	$(PYTHON) -m nitcur.plot response build/signoff/nitcur.sim.ac/spec/ac/tt/ac.txt doc/response.png
+
+# run the shortest benches once at every crossing, outside CI, and write their table
+crossings:
+	$(PYTHON) -m nitcur.crossings -j 4 --report doc/crossings.rst

@@ -4,7 +4,8 @@
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
-isignal mixer feed dc 0 sin(0 100u 100k)
+.param amplitude=100u
+isignal mixer feed dc 0 sin(0 {amplitude} 100k)
 xfilter vdd vss iref vcm in out nitcur_lpf
 
 .control

@@ -350,6 +350,43 @@ def gain_name(frequency):
     return f"gain_{kilohertz:g}k".replace(".", "p")
 
 
+def recovery_percent(time, signal, frequency, burst_end):
+    """Return how far the period after the first one that follows a burst is from the last period.
+
+    The figure is the largest difference between the two periods, point by
+    point, in percent of the last period's peak-to-peak swing over two. The
+    period from burst_end is left to the filter's own settling; the next one
+    must already match the steady state.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if signal.shape != time.shape or time.size < 2:
+        raise MeasureError("the signal and time vectors differ in length or are empty")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError("the test frequency must be positive")
+    step = (time[-1] - time[0]) / (time.size - 1)
+    if step <= 0 or np.max(np.abs(np.diff(time) - step)) > STEP_TOLERANCE * step:
+        raise MeasureError(
+            "the time steps are not uniform; sample the record with linearize")
+
+    # cut the period after the settling one, and the last one
+    period = 1 / frequency
+    start = burst_end + period
+    if burst_end < time[0] or start + 2 * period > time[-1] + 1e-6 * step:
+        raise MeasureError(
+            f"the record from {time[0]:.3g} s to {time[-1]:.3g} s does not hold the "
+            f"burst end at {burst_end:.3g} s and two whole periods after the settling one")
+    points = int(round(period / step))
+    after = np.interp(start + step * np.arange(points), time, signal)
+    steady = np.interp(time[-1] - period + step * np.arange(points), time, signal)
+
+    # compare against the steady swing
+    swing = (steady.max() - steady.min()) / 2
+    if swing <= 0:
+        raise MeasureError("the last period of the record does not swing")
+    return 100 * np.max(np.abs(after - steady)) / swing
+
+
 # Subcommands
 
 
@@ -426,6 +463,17 @@ def measure_hd3(path, frequency):
         raise MeasureError(f"{path}: {error}") from None
 
 
+def measure_recovery(path, frequency, burst_end):
+    """Return the recovery error of a transient file after a burst."""
+    table = read_table(path, "time", real_vectors=["iout"])
+    try:
+        check_fundamental(table["time"], table["iout"], frequency, "iout")
+        return {"recovery_pct": recovery_percent(
+            table["time"], table["iout"], frequency, burst_end)}
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m nitcur.measure",
@@ -442,6 +490,10 @@ def main(argv=None):
     hd3 = commands.add_parser("hd3", help="harmonics and gain of a transient file")
     hd3.add_argument("file")
     hd3.add_argument("--frequency", type=float, required=True, metavar="HZ")
+    recovery = commands.add_parser("recovery", help="settling after an overload burst")
+    recovery.add_argument("file")
+    recovery.add_argument("--frequency", type=float, required=True, metavar="HZ")
+    recovery.add_argument("--burst-end", type=float, required=True, metavar="SECONDS")
     arguments = parser.parse_args(argv)
 
     # measure before printing anything
@@ -453,8 +505,10 @@ def main(argv=None):
         elif arguments.command == "loop":
             figures = measure_loops(
                 arguments.a_run1, arguments.a_run2, arguments.b_run1, arguments.b_run2)
-        else:
+        elif arguments.command == "hd3":
             figures = measure_hd3(arguments.file, arguments.frequency)
+        else:
+            figures = measure_recovery(arguments.file, arguments.frequency, arguments.burst_end)
         report = format_figures(figures)
     except MeasureError as error:
         print(f"nitcur.measure {arguments.command}: error: {error}", file=sys.stderr)

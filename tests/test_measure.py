@@ -405,3 +405,48 @@ def test_harmonics_refuse_a_frequency_the_record_does_not_hold(tmp_path, capsys,
 def test_dominant_frequency_of_a_known_tone():
     time, iout, _ = tone_record(0.98, 10e-9, periods=10, frequency=123.4e3)
     assert measure.dominant_frequency(time, iout) == pytest.approx(123.4e3, rel=2e-3)
+
+
+# Overload recovery
+
+
+def burst_record(tail_amplitude, tail_time, step=10e-9, end=120e-6, frequency=1e5):
+    """Return time and a 100 uA tone with a decaying offset that starts at the burst end, 40 us."""
+    time = step * np.arange(int(round(end / step)) + 1)
+    tone = 100e-6 * np.sin(2 * np.pi * frequency * time)
+    after = time >= 40e-6
+    tail = np.where(after, tail_amplitude * np.exp(-(time - 40e-6) / tail_time), 0.0)
+    return time, tone + tail
+
+
+@pytest.mark.parametrize("tail_amplitude, tail_time", [(20e-6, 4e-6), (-20e-6, 4e-6)])
+def test_recovery_of_a_known_tail(tail_amplitude, tail_time):
+    time, signal = burst_record(tail_amplitude, tail_time)
+    # the compared period starts 10 us after the burst end, where the tail is largest
+    expected = 100 * abs(tail_amplitude) * math.exp(-10e-6 / tail_time) / 100e-6
+    assert expected == pytest.approx(1.64, abs=0.01)
+    result = measure.recovery_percent(time, signal, 1e5, 40e-6)
+    assert result == pytest.approx(expected, rel=0.02)
+
+
+def test_recovery_of_a_clean_tone_is_zero():
+    time, signal = burst_record(0.0, 1e-6)
+    assert measure.recovery_percent(time, signal, 1e5, 40e-6) < 1e-6
+
+
+def test_recovery_needs_two_periods_after_settling():
+    time, signal = burst_record(0.0, 1e-6, end=65e-6)
+    with pytest.raises(measure.MeasureError, match="two whole periods"):
+        measure.recovery_percent(time, signal, 1e5, 40e-6)
+
+
+def test_recovery_command_reads_its_file(tmp_path, capsys):
+    time, signal = burst_record(20e-6, 4e-6)
+    path = write_wrdata(tmp_path / "overload.txt", "time", time, iout=signal)
+    code, out, err = run_main(["recovery", path, "--frequency", "1e5",
+                               "--burst-end", "40e-6"], capsys)
+    assert (code, err) == (0, "")
+    assert figures(out)["recovery_pct"] == pytest.approx(1.64, rel=0.02)
+    code, out, err = run_main(["recovery", CASES / "garbled_ac.txt", "--frequency", "1e5",
+                               "--burst-end", "40e-6"], capsys)
+    assert code == 1 and out == "" and "first column" in err
