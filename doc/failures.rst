@@ -100,3 +100,72 @@ The unit tests of the measurements failed in three places while they were writte
 - Tian's loop gain from ngspice output at a loop gain near 1e-6 differed by more than 1e-5 in absolute terms, because ngspice prints nine digits. The test compares such points with an absolute tolerance of 1e-5.
 - The corner drift interpolated between 20 points a decade was off by more than the drift it measured, so the drift bench sweeps 100 points a decade.
 - The return difference D of Tian's method loses digits by cancellation when the loop gain is near 1e-8, so the test holds it to a relative 1e-6.
+
+Output stage for linearity and matching
+---------------------------------------
+
+This section keeps the second stage's attempts on the output stage and COA B's input paths, made to widen the hd3 margin at slow_cold and then to spend it on offset and gain spread. The topology stayed the first cut's: a buffered gate drive of the loop-internal arrays was not built, because the review of the changed plan found its diode loop unstable (-31 to +14 degrees without compensation) and, once compensated, lagging 43 to 101 degrees at 10 MHz against 15 degrees for a plain diode.
+
+Offset and dc_gain sigma come from the offset bench at tt, 30 samples a draw, with the draws named by their ``--seed`` and pooled by variance. Phase margin is the loop bench's pm_deg at fast_hot, hd3 is the hd3 bench at slow_cold, and supply current is the supply bench at tt. The first cut gives 2.01 uA over 120 samples, dc_gain sigma 2.8 %, 62.4 degrees, -47.7 dBc and 0.567 mA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Offset sigma
+     - dc_gain sigma
+     - pm, fast_hot
+     - hd3, slow_cold
+     - Result
+   * - Follower bias twice (20u and 40u sources), CA twice (9 pF and 1.8 pF), arrays as in the first cut
+     - 2.89 uA (seeds 0 and 1: 2.62, 3.14)
+     - 1.86 %
+     - 67.0 deg
+     - -68.6 dBc
+     - missed: the drivers and every output unit idle at about twice the current, so the mismatch current of each unit nearly doubles; 0.754 mA
+   * - Follower bias 1.4 times, CA 1.4 times, output units at a high overdrive (W/L 1.5 to 2.5, lengths 1.6 to 3 um)
+     - not run
+     - not run
+     - 60.9 deg
+     - -17.8 dBc
+     - failed: at the 25 uA peak the units' gate-source voltage lifts the diode nodes until the driver that feeds them leaves saturation (gain_100k 0.88)
+   * - Follower bias 1.4 times, CA 6.3 pF and 1.26 pF, loop-internal arrays (A o4, B o1) at 1.5 times the area and arrays outside the loops (A o1, B o4) at 9 times, all at the first cut's W/L
+     - 1.77 uA (seeds 0 and 1: 1.56, 1.96)
+     - 1.39 %
+     - 63.5 deg
+     - -46.7 dBc
+     - missed hd3 margin: with the outer arrays at the first cut's size hd3 is -53.6 dBc; A o1 alone at 9 times gives -50.9 dBc and B o4 alone -48.3 dBc, because the gate current of a large diode node is not corrected by any loop
+   * - As above, outer arrays and B o1 at 4 times the area, COA A's inp mirror at 2 um and COA B's inn mirrors at 2 um and 4 um
+     - not run
+     - not run
+     - 38.8 deg
+     - stopped
+     - failed: loop B lost 20 degrees and loop A 9 degrees to the longer input mirrors; hd3 at slow_cold stopped with "timestep too small"
+   * - As above with the input mirrors of the first cut
+     - 1.81 uA (seeds 0 and 1: 1.56, 2.03)
+     - 1.34 %
+     - 58.2 deg
+     - -51.3 dBc
+     - met every row; offset hardly moved, because the higher idle current raised the loop-internal arrays' share
+   * - As above, A o4 at twice the area, COA B's inn mirrors at 1.5 um and 3 um with CA of COA B 1.5 pF, then the same mirrors 4.5 um wide
+     - not run
+     - not run
+     - 53.6 and 50.5 deg
+     - -51.1 and -51.7 dBc
+     - failed loop B's margin both ways
+   * - Kept: follower bias 16u and 32u (drivers and units idle at 7.9 uA at tt), CA 7.2 pF and 1.44 pF, A o4 at twice the area, B o1, A o1 and B o4 at 4 times, input mirrors of the first cut
+     - 1.71 uA (seeds 0 to 3: 1.57, 2.06, 1.41, 1.74)
+     - 1.29 %
+     - 59.6 deg
+     - -55.6 dBc
+     - every other row met at every corner; 0.677 mA
+   * - As kept, A o4 at 2.6 to 2.8 times the area
+     - not run
+     - not run
+     - 58.7 deg
+     - stopped
+     - failed: hd3 at slow_cold stopped with "timestep too small"
+
+Offset by device group, from runs of our own on the fifth row's circuit with the kit's mismatch switched off (mm_ok=0) everywhere but one group, 16 samples a group: A o4 0.88, B inn path 0.90, B o1 0.72, B o4 0.63, A inp path 0.49, A o1 0.46, A inn path 0.21, B inp path 0.19 and the bias block 0.13 uA; the followers and drivers 0.001 uA.
+
+The true sigma of 0.8 uA was not reached: the best is 1.71 uA over 120 samples. Its floor is set by groups that sit inside the loops. A o4, B o1 and COA B's inn path each put a pole on a loop that keeps only 59.6 degrees at fast_hot, so their area cannot grow further. A higher overdrive would cut their mismatch current at the same pole, but it takes the drivers out of saturation at the peak. The idle current that buys hd3 raises every unit's mismatch current. The outer arrays could take more area only if hd3 had margin left to pay for their gate current. The next step is a change of topology that meets the review's findings: a diode loop of low gain, or a larger bus follower current within the supply budget.
