@@ -37,8 +37,8 @@ xcoa vdd vss inp inn o1 o4 vcm vcg vbn vbnc vbp vbpc nitcur_coa
 
 * size output follower
 * One unit (10 uA) an input keeps the input offset low, since it counts four times.
-* The signal enters inn, so that path has the short mirrors; longer ones cost loop B 5 to 8
-* degrees at fast_hot.
+* The signal enters inn, so that path has the short mirrors: 1.5 um and 3 um ones left loop B
+* 54 degrees at fast_hot.
 * CA is a fifth of COA A's, as loop B closes through o1 with a quarter of A's loop gain.
 * o1 is inside loop B, but its diode node carries only two gates, so it takes four times the
 * first cut's area. o4 lies outside both loops: four times the area, since nine times cost
