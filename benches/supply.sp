@@ -9,9 +9,9 @@ isignal mixer feed dc 0
 xfilter vdd vss iref vcm in out nitcur_lpf
 
 * bias the separate followers
-vreference_alone reference_alone 0 {vdd}
-breference_alone reference_alone iref_alone i=10u*tanh(max(v(reference_alone,iref_alone),0)/0.05)
 vbias_alone vdd_bias_alone 0 pwl(0 0 10u {vdd})
+ereference_alone reference_alone 0 vdd_bias_alone 0 1
+breference_alone reference_alone iref_alone i=10u*tanh(max(v(reference_alone,iref_alone),0)/0.05)
 xbias_alone vdd_bias_alone vss iref_alone vcm_alone vcg_alone vbn_alone vbnc_alone vbp_alone vbpc_alone nitcur_bias
 ebuffer_alone hold_alone 0 vcm_alone 0 1
 

@@ -6,30 +6,31 @@
 Xpin iref vbn vss rppd w=2u l=7.7u
 
 * sink reference through wide-swing diode
-* unit cascode, its source held near 0.35 V by vbnc
-Xref_cascode iref vbnc ref_source vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* two units wide, so that vbnc leaves the reference diode more than its vdsat
+Xref_cascode iref vbnc ref_source vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * unit source, gate from the stack top so that it carries iref at the cascoded drain level
 Xref_source ref_source vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * make vbp from one NMOS unit
 Xvbp_sink vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 10 uA
-Xvbp_sink_cascode vbp vbnc vbp_tail vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit cascode
+Xvbp_sink_cascode vbp vbnc vbp_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
 Xvbp_source vbp_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, diode through its cascode
-Xvbp_cascode vbp vbpc vbp_drain vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit cascode, holds the unit at 0.35 V
+Xvbp_cascode vbp vbpc vbp_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ two units, for the unit's headroom
 
 * make vbpc from a cascode replica
 Xvbpc_sink vbpc_tail vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 10 uA
-Xvbpc_sink_cascode vbpc vbnc vbpc_tail vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit cascode
-* 35 kOhm at 10 uA sets the unit drain 0.35 V below vdd
-Xvbpc_resistor vdd vbpc_source vss rppd w=1u l=135u
+Xvbpc_sink_cascode vbpc vbnc vbpc_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
+* 40 kOhm at 10 uA centres the PMOS mirror drains between the transresistance mirrors'
+* vdsat and the room that the output stage's diode cascodes need
+Xvbpc_resistor vdd vbpc_source vss rppd w=1u l=154u
 Xvbpc_diode vbpc vbpc vbpc_source vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ replica of the unit cascode, same body bias
 
 * make vbnc from a cascode replica
 Xvbnc_source vbnc_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, 10 uA
-Xvbnc_cascode vbnc vbpc vbnc_drain vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit cascode
+Xvbnc_cascode vbnc vbpc vbnc_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ two units, for the unit's headroom
 Xvbnc_diode vbnc vbnc vbnc_source vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ replica of the unit cascode, same body bias
-* 35 kOhm at 10 uA sets the unit drain 0.35 V above vss
-Xvbnc_resistor vbnc_source vss vss rppd w=1u l=135u
+* 36.4 kOhm at 10 uA centres the NMOS mirror drains in the same window
+Xvbnc_resistor vbnc_source vss vss rppd w=1u l=140.4u
 
 * start cascodes from zero
 * With vbnc at 0 V every NMOS cascode is off and the bench current lifts vbn; this device then pulls vbnc up. At rest vbn is 0.5 V below vbnc and it is off.
