@@ -12,6 +12,12 @@ MINIMUM_PERIODS = 4
 # Spread of time steps accepted as uniform, as a fraction of the step
 STEP_TOLERANCE = 0.01
 
+# Drain current below which a MOS counts as off, in amperes
+OFF_CURRENT = 1e-9
+
+# Operating-point quantities that the headroom needs of every MOS
+HEADROOM_QUANTITIES = ("vds", "vdss", "ids")
+
 
 class MeasureError(Exception):
     """A bench file or a response from which no figure can be taken."""
@@ -286,6 +292,87 @@ def gain_name(frequency):
     return f"gain_{kilohertz:g}k".replace(".", "p")
 
 
+# Headroom
+
+
+def read_devices(path):
+    """Read ngspice's 'show' listing (set altshow) and return {device: {quantity: value}}.
+
+    Each device opens with its full instance name and a colon, then one line
+    for its model and one 'quantity value' line for each quantity asked; a
+    quantity that the device lacks reads as a row of question marks.
+    """
+    # read the text
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+
+    # split into devices
+    devices = {}
+    current = None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) == 1 and line[0] != " " and fields[0].endswith(":"):
+            current = {}
+            devices[fields[0][:-1]] = current
+        elif current is None:
+            raise MeasureError(f"{path}, line {number}: a value before any device name")
+        elif fields[0] == "model":
+            current["model"] = fields[-1]
+        elif len(fields) == 2:
+            current[fields[0]] = fields[1]
+        else:
+            raise MeasureError(f"{path}, line {number}: '{line.strip()}' is not 'quantity value'")
+    if not devices:
+        raise MeasureError(f"{path}: no device in the listing")
+    return devices
+
+
+def saturation_margins(devices):
+    """Return {device: (vds - vdsat, vds, vdsat)} of every MOS that conducts.
+
+    A MOS is a device that reports all of HEADROOM_QUANTITIES as numbers (PSP
+    gives vds and vdss of either polarity as positive when the device is
+    forward biased). A device that reports none of them is some other element and is
+    skipped, as is a MOS below OFF_CURRENT, such as a start-up device at rest.
+    """
+    margins = {}
+    for name, quantities in devices.items():
+        # skip other elements
+        present = [quantity for quantity in HEADROOM_QUANTITIES
+                   if quantities.get(quantity, "?").strip("?")]
+        if not present:
+            continue
+        if len(present) != len(HEADROOM_QUANTITIES):
+            missing = sorted(set(HEADROOM_QUANTITIES) - set(present))
+            raise MeasureError(f"{name}: no value for {', '.join(missing)}")
+
+        # read the numbers
+        values = {}
+        for quantity in HEADROOM_QUANTITIES:
+            try:
+                values[quantity] = float(quantities[quantity])
+            except ValueError:
+                raise MeasureError(
+                    f"{name}: {quantity} '{quantities[quantity]}' is not a number") from None
+            if not math.isfinite(values[quantity]):
+                raise MeasureError(f"{name}: {quantity} is not a finite number")
+
+        # skip devices that are off
+        if abs(values["ids"]) < OFF_CURRENT:
+            continue
+        margins[name] = (values["vds"] - values["vdss"], values["vds"], values["vdss"])
+    if not margins:
+        raise MeasureError("no conducting MOS in the listing")
+    return margins
+
+
 # Subcommands
 
 
@@ -358,6 +445,20 @@ def measure_hd3(path, frequency):
         raise MeasureError(f"{path}: {error}") from None
 
 
+def measure_headroom(path):
+    """Return the least saturation margin in mV and the line that names its device."""
+    devices = read_devices(path)
+    try:
+        margins = saturation_margins(devices)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    device = min(margins, key=lambda name: margins[name][0])
+    margin, vds, vdsat = margins[device]
+    note = (f"least margin of {len(margins)} conducting MOS: {device}, "
+            f"vds {vds:.4f} V, vdsat {vdsat:.4f} V")
+    return {"margin_mv": margin * 1e3}, note
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m nitcur.measure",
@@ -374,9 +475,13 @@ def main(argv=None):
     hd3 = commands.add_parser("hd3", help="harmonics and gain of a transient file")
     hd3.add_argument("file")
     hd3.add_argument("--frequency", type=float, required=True, metavar="HZ")
+    headroom = commands.add_parser(
+        "headroom", help="least vds - vdsat of every MOS in an ngspice 'show' listing")
+    headroom.add_argument("file")
     arguments = parser.parse_args(argv)
 
     # measure before printing anything
+    notes = []
     try:
         if arguments.command == "corner":
             figures = measure_corner(arguments.file)
@@ -385,12 +490,17 @@ def main(argv=None):
         elif arguments.command == "loop":
             figures = measure_loops(
                 arguments.a_run1, arguments.a_run2, arguments.b_run1, arguments.b_run2)
+        elif arguments.command == "headroom":
+            figures, note = measure_headroom(arguments.file)
+            notes.append(note)
         else:
             figures = measure_hd3(arguments.file, arguments.frequency)
         report = format_figures(figures)
     except MeasureError as error:
         print(f"nitcur.measure {arguments.command}: error: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"nitcur.measure {arguments.command}: {note}")
     print(report)
     return 0
 

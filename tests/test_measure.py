@@ -319,6 +319,99 @@ def test_harmonics_fail_on_uneven_steps():
         measure.harmonics(time, iout, 1e5)
 
 
+# Headroom
+
+
+def write_listing(path, devices):
+    """Write devices as ngspice's 'show' does with altshow; None prints as question marks."""
+    lines = []
+    for name, model, quantities in devices:
+        lines.append(f"{name}:")
+        lines.append(f"    {'model':<19}= {model}")
+        for quantity, value in quantities.items():
+            shown = "?????????" if value is None else f"{value:g}"
+            lines.append(f"{quantity:>11} {shown:>21}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def mos(name, vds, vdss, ids=1e-5):
+    return (f"n.x1.{name}.nsg13_hv_nmos", f"x1.{name}:sg13g2_hv_nmos_psp",
+            {"vds": vds, "vdss": vdss, "ids": ids})
+
+
+RESISTOR = ("n.x1.xr.nr1", "x1.xr:res_rppd", {"vds": None, "vdss": None, "ids": None})
+
+
+def headroom_output(out):
+    """Split the command's output into its note and its figures."""
+    note, *rest = out.splitlines()
+    return note, figures("\n".join(rest))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_is_the_least_margin_in_either_order(tmp_path, capsys, order):
+    devices = [mos("xwide", 0.45, 0.15), mos("xnarrow", 0.33, 0.25), RESISTOR,
+               mos("xmiddle", 0.40, 0.20, ids=-2e-6)][::order]
+    path = write_listing(tmp_path / "headroom.txt", devices)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert (code, err) == (0, "")
+    note, result = headroom_output(out)
+    assert result["margin_mv"] == pytest.approx(80.0, abs=1e-6)
+    assert "n.x1.xnarrow.nsg13_hv_nmos" in note and "of 3 conducting MOS" in note
+
+
+def test_headroom_keeps_the_sign_of_a_device_out_of_saturation(tmp_path, capsys):
+    devices = [mos("xgood", 0.50, 0.20), mos("xlinear", 0.05, 0.25)]
+    path = write_listing(tmp_path / "headroom.txt", devices)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert code == 0
+    assert headroom_output(out)[1]["margin_mv"] == pytest.approx(-200.0, abs=1e-6)
+
+
+def test_headroom_skips_a_device_that_is_off(tmp_path, capsys):
+    devices = [mos("xstart", 0.01, 0.12, ids=7e-20), mos("xunit", 0.35, 0.22)]
+    path = write_listing(tmp_path / "headroom.txt", devices)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert code == 0
+    note, result = headroom_output(out)
+    assert result["margin_mv"] == pytest.approx(130.0, abs=1e-6)
+    assert "xunit" in note and "of 1 conducting MOS" in note
+
+
+@pytest.mark.parametrize("devices, message", [
+    ([RESISTOR], "no conducting MOS"),
+    ([mos("xunit", 0.35, 0.22, ids=1e-12)], "no conducting MOS"),
+    ([("n.x1.xm.nsg13_hv_nmos", "x1.xm:sg13g2_hv_nmos_psp",
+       {"vds": 0.3, "vdss": None, "ids": 1e-5})], "no value for vdss"),
+])
+def test_headroom_fails_without_a_whole_device(tmp_path, capsys, devices, message):
+    path = write_listing(tmp_path / "headroom.txt", devices)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert code == 1 and out == ""
+    assert message in err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no device in the listing"),
+    ("       vds  0.3\n", "a value before any device name"),
+    ("n.x1.xm.nsg13_hv_nmos:\n       vds  0.3x1\n      vdss  0.2\n       ids  1e-05\n",
+     "vds '0.3x1' is not a number"),
+    ("n.x1.xm.nsg13_hv_nmos:\n       vds  0.3 V\n", "is not 'quantity value'"),
+])
+def test_headroom_fails_on_a_garbled_listing(tmp_path, capsys, text, message):
+    path = tmp_path / "headroom.txt"
+    path.write_text(text)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert code == 1 and out == ""
+    assert message in err
+
+
+def test_headroom_fails_on_a_missing_listing(tmp_path, capsys):
+    code, out, err = run_main(["headroom", tmp_path / "absent.txt"], capsys)
+    assert code == 1 and out == "" and "no such file" in err
+
+
 # Bad inputs
 
 
