@@ -397,8 +397,8 @@ def measure_drift(path_at_temperature, path_at_25c):
     }
 
 
-def measure_loop(name, path_run1, path_run2):
-    """Return (phase margin, crossover) of one loop from its two probe runs."""
+def read_loop(name, path_run1, path_run2):
+    """Return (frequency, loop gain) of one loop from its two probe runs."""
     names = ["probe_v", "probe_i"]
     run1 = read_table(path_run1, "frequency", complex_vectors=names)
     run2 = read_table(path_run2, "frequency", complex_vectors=names)
@@ -407,8 +407,13 @@ def measure_loop(name, path_run1, path_run2):
             run2["frequency"], frequency, rtol=1e-6, atol=0):
         raise MeasureError(
             f"loop {name}: {path_run1} and {path_run2} hold different frequencies")
-    loop_gain = tian_loop_gain(
+    return frequency, tian_loop_gain(
         run1["probe_v"], run1["probe_i"], run2["probe_v"], run2["probe_i"])
+
+
+def measure_loop(name, path_run1, path_run2):
+    """Return (phase margin, crossover) of one loop from its two probe runs."""
+    frequency, loop_gain = read_loop(name, path_run1, path_run2)
     try:
         return phase_margin(frequency, loop_gain)
     except MeasureError as error:
@@ -426,6 +431,32 @@ def measure_loops(a_run1, a_run2, b_run1, b_run2):
         "fc_b_mhz": crossover_b / 1e6,
         "pm_deg": min(margin_a, margin_b),
     }
+
+
+def measure_named_loops(runs):
+    """Return each loop's margin and crossover, and the least margin, from {name: (run 1, run 2)}.
+
+    A loop whose |T| stays below 1 at every frequency is stable by its gain
+    alone: it gets its peak |T| in dB and no margin, and takes no part in the least.
+    """
+    figures, margins = {}, []
+    for name, (path_run1, path_run2) in runs.items():
+        frequency, loop_gain = read_loop(name, path_run1, path_run2)
+        peak = np.max(np.abs(loop_gain))
+        if np.isfinite(peak) and peak < 1:
+            figures[f"peak_{name}_db"] = 20 * math.log10(peak)
+            continue
+        try:
+            margin, crossover = phase_margin(frequency, loop_gain)
+        except MeasureError as error:
+            raise MeasureError(f"loop {name}: {error}") from None
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"fc_{name}_mhz"] = crossover / 1e6
+        margins.append(margin)
+    if not margins:
+        raise MeasureError("no loop crosses unity gain, so no phase margin exists")
+    figures["pm_deg"] = min(margins)
+    return figures
 
 
 def measure_hd3(path, frequency):

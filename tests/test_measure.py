@@ -13,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 # import the package from this checkout
 sys.path.insert(0, str(ROOT))
-from nitcur import measure  # noqa: E402
+from nitcur import bias_loops, measure  # noqa: E402
 
 # Twenty points a decade, and a hundred for drift
 GRID = np.logspace(3, 9, 6 * 20 + 1)
@@ -270,6 +270,38 @@ def test_loop_margin_is_the_lesser_in_either_order(tmp_path, capsys):
         assert result["pm_deg"] == min(result["pm_a_deg"], result["pm_b_deg"])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_named_loops_take_the_least_margin_in_either_order(tmp_path, order):
+    low, high = AmplifierLoop(pole2=1e6), AmplifierLoop(pole2=5e6)
+    runs = {}
+    for name, loop in (("low", low), ("high", high))[::order]:
+        v1, i1, v2, i2 = loop.runs(GRID)
+        runs[name] = [write_wrdata(tmp_path / f"{name}{run}.txt", "frequency", GRID,
+                                   probe_v=v, probe_i=i)
+                      for run, (v, i) in ((1, (v1, i1)), (2, (v2, i2)))]
+    result = measure.measure_named_loops(runs)
+    assert result["pm_low_deg"] == pytest.approx(low.margin(), abs=0.5)
+    assert result["pm_high_deg"] == pytest.approx(high.margin(), abs=0.5)
+    assert result["pm_deg"] == pytest.approx(low.margin(), abs=0.5)
+
+
+def test_a_loop_below_unity_gets_its_peak_and_no_margin(tmp_path):
+    stable, weak = AmplifierLoop(), AmplifierLoop(gain=0.5)
+    runs = {}
+    for name, loop in (("stable", stable), ("weak", weak)):
+        v1, i1, v2, i2 = loop.runs(GRID)
+        runs[name] = [write_wrdata(tmp_path / f"{name}{run}.txt", "frequency", GRID,
+                                   probe_v=v, probe_i=i)
+                      for run, (v, i) in ((1, (v1, i1)), (2, (v2, i2)))]
+    result = measure.measure_named_loops(runs)
+    peak = max(abs(weak.loop_gain(GRID)))
+    assert result["peak_weak_db"] == pytest.approx(20 * math.log10(peak), abs=0.01)
+    assert "pm_weak_deg" not in result
+    assert result["pm_deg"] == pytest.approx(stable.margin(), abs=0.5)
+    with pytest.raises(measure.MeasureError, match="no loop crosses unity"):
+        measure.measure_named_loops({"weak": runs["weak"]})
+
+
 @pytest.mark.parametrize("scale, message", [(0.5, "below 1 at the lowest"),
                                             (10.0, "never falls through 1")])
 def test_loop_fails_without_a_crossover(scale, message):
@@ -441,3 +473,37 @@ def test_module_runs_from_the_command_line(tmp_path):
                          capture_output=True, text=True)
     assert bad.returncode != 0 and bad.stdout == ""
     assert bad.stderr.startswith("nitcur.measure corner: error:")
+
+
+# Bias loop probe
+
+BIAS = """.subckt nitcur_bias vdd vss iref vcm vcg vbn vbnc vbp vbpc
+X17 iref vbnc ref_source vss sg13_hv_nmos w=16u l=1u
+X3 ref_source vbn vss vss sg13_hv_nmos w=8u
++ l=2u
+X9 vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u
+X4 replica_drain vcg replica vss sg13_hv_nmos w=48u l=1u ng=2
+X5 vcg replica common vss sg13_hv_nmos w=20u l=4u
+.ends nitcur_bias
+.subckt nitcur_tr vdd vss inp inn a vcg vbn vbnc vbp vbpc
+X1 inp_drain vcg inp vss sg13_hv_nmos w=24u l=1u
+.ends nitcur_tr
+"""
+
+
+def test_probe_breaks_each_loop_at_its_closing_gate():
+    probed = bias_loops.break_loops(BIAS).splitlines()
+    assert "X3 ref_source reference_return vss vss sg13_hv_nmos w=8u l=2u" in probed
+    assert "X4 replica_drain vcg_return replica vss sg13_hv_nmos w=48u l=1u ng=2" in probed
+    # the other gates on vbn and vcg stay where they were
+    assert "X9 vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u" in probed
+    assert "X1 inp_drain vcg inp vss sg13_hv_nmos w=24u l=1u" in probed
+    bias_end = probed.index(".ends nitcur_bias")
+    assert probed[bias_end - 4:bias_end] == [
+        "vprobe_vcg vcg vcg_return dc 0 ac 0", "iprobe_vcg 0 vcg dc 0 ac 0",
+        "vprobe_reference vbn reference_return dc 0 ac 0", "iprobe_reference 0 vbn dc 0 ac 0"]
+
+
+def test_probe_fails_when_a_loop_is_not_found():
+    with pytest.raises(bias_loops.ProbeError, match="loop vcg"):
+        bias_loops.break_loops(BIAS.replace("vcg replica vss", "vcg other vss"))
