@@ -12,25 +12,29 @@ Xref_cascode iref vbnc ref_source vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p 
 Xref_source ref_source vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * make vbp from one NMOS unit
+* The sink cascodes of vbp and vbpc take their gate from vcm, not vbnc: vbnc is made from
+* vbp and vbpc, and that circle kept the operating point from converging directly at
+* slow_cold. vcm leaves each sink 0.6 V or more of vds.
 Xvbp_sink vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 10 uA
-Xvbp_sink_cascode vbp vbnc vbp_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
+Xvbp_sink_cascode vbp vcm vbp_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
 Xvbp_source vbp_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, diode through its cascode
 Xvbp_cascode vbp vbpc vbp_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ two units, for the unit's headroom
 
 * make vbpc from a cascode replica
 Xvbpc_sink vbpc_tail vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 10 uA
-Xvbpc_sink_cascode vbpc vbnc vbpc_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
-* 40 kOhm at 10 uA centres the PMOS mirror drains between the transresistance mirrors'
-* vdsat and the room that the output stage's diode cascodes need
-Xvbpc_resistor vdd vbpc_source vss rppd w=1u l=154u
+Xvbpc_sink_cascode vbpc vcm vbpc_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
+* 39 kOhm at 10 uA centres the PMOS mirror drains between the transresistance mirrors'
+* vdsat plus 0.1 V and the room that the output stage's diode cascodes need; at fast_hot
+* that window is negative, and the drop splits the shortfall between the two
+Xvbpc_resistor vdd vbpc_source vss rppd w=1u l=150u
 Xvbpc_diode vbpc vbpc vbpc_source vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ replica of the unit cascode, same body bias
 
 * make vbnc from a cascode replica
 Xvbnc_source vbnc_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, 10 uA
 Xvbnc_cascode vbnc vbpc vbnc_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ two units, for the unit's headroom
 Xvbnc_diode vbnc vbnc vbnc_source vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ replica of the unit cascode, same body bias
-* 36.4 kOhm at 10 uA centres the NMOS mirror drains in the same window
-Xvbnc_resistor vbnc_source vss vss rppd w=1u l=140.4u
+* 35 kOhm at 10 uA centres the NMOS mirror drains in the same window
+Xvbnc_resistor vbnc_source vss vss rppd w=1u l=135.6u
 
 * start cascodes from zero
 * With vbnc at 0 V every NMOS cascode is off and the bench current lifts vbn; this device then pulls vbnc up. At rest vbn is 0.5 V below vbnc and it is off.
