@@ -100,3 +100,26 @@ The unit tests of the measurements failed in three places while they were writte
 - Tian's loop gain from ngspice output at a loop gain near 1e-6 differed by more than 1e-5 in absolute terms, because ngspice prints nine digits. The test compares such points with an absolute tolerance of 1e-5.
 - The corner drift interpolated between 20 points a decade was off by more than the drift it measured, so the drift bench sweeps 100 points a decade.
 - The return difference D of Tian's method loses digits by cancellation when the loop gain is near 1e-8, so the test holds it to a relative 1e-6.
+
+Headroom at fast_hot
+--------------------
+
+The headroom bench lists every MOS of the filter at rest and takes the least vds - vdsat. On the first cut it gave 93.3 mV at tt (COA B's inp_mirror_diode), 155.3 mV at slow_cold (COA A's inn_return_diode) and 29.9 mV at fast_hot (COA B's inp_mirror_diode), against 100 mV. The cascode biases set every mirror drain by 10 uA through a 35 kOhm rppd: the bcs resistor left 0.30 V at fast_hot, where the hot mirrors' vdsat had risen to 0.27 V.
+
+Tracking the transresistance mirrors' vdsat alone does not mend it. The same vbnc and vbpc also bias the output stage's wide-swing diode cascodes, whose own room is the diode unit's vgs less the drain level, and that vgs falls to 0.61 V hot. The transresistance cascodes run at four times the output stage's current density, so their vgs is about 90 mV higher for the same gate. Taken from the operating points at each corner, the window in which every mirror bottom and every diode cascode keeps 100 mV is 31 mV (NMOS) and 88 mV (PMOS) wide at tt, 140 and 227 mV at slow_cold, and -81 and -43 mV at fast_hot. Its centre sits a fixed 14 mV (NMOS) and 50 mV (PMOS) from where the resistors put the drains at all three corners.
+
+The bias now centres both windows: 35 kOhm for vbnc and 39 kOhm for vbpc, with the bias block's own cascodes two units wide. The least margin is 112.2 mV at tt, 162.5 mV at slow_cold and 58.9 mV at fast_hot (COA B's o1_ndiode_cascode, with the transresistance return diodes 4 mV above it). The row stays open: at fast_hot it needs a change in the COA stages, for example transresistance cascodes at the output stage's current density, or separate cascode biases for the output stage.
+
+DC operating point at slow_cold, mended
+---------------------------------------
+
+With both COAs on the bias block, gmin and source stepping failed at slow_cold and every bench there took ngspice's transient fallback. None of these options changed that: itl1=1000, itl6=200, gminsteps=20, gminfactor=2 and 1.3, gmin=1e-13, abstol=1e-11, vntol=1e-5, rshunt=1e12, klu, noopiter, reltol=1e-3. Each COA alone on the bias converged. Buffering each bias net of COA B in turn with an ideal copy found the cause: only a shared vbnc failed. vbnc is made from vbp and vbpc, and both of those were made through NMOS cascodes whose gate was vbnc, so the bias block held a circle with a state at zero that the stepping could not leave once both COAs loaded vbnc.
+
+The sink cascodes of vbp and vbpc now take their gate from vcm, which the supply divider makes with no help from the bias. Every bench at every corner now converges by gmin stepping or directly, with no transient fallback. The sinks' drains moved from about 0.33 V to 0.6 V or more, which raised the vbp and vbpc currents slightly; the resistors of vbnc and vbpc were set again for the headroom window afterwards.
+
+Start-up with the reference
+---------------------------
+
+The supply bench ramped vdd while the bench reference sat on a fixed 3.3 V, and the load returned to a fixed vdd/2: at vdd = 0.4 V, iref was driven toward 3.3 V and the load pushed current into the unpowered output. Both now follow vdd: the reference source's own supply is a copy of vdd, and the load's level is half of it. The start-up bench ramps vdd and the reference from 0 V over 1 ms, then steps the input by 20 uA: the DC gain of the step is 0.99916 at tt, 0.99908 at slow_cold and 0.99899 at fast_hot.
+
+A 1 ms ramp at tt was reported to stop with "timestep too small" near vdd = 1.2 V. It did not stop in these runs: the first cut's supply bench with a 1 ms ramp (20 ns step, fixed reference) and the start-up bench with the old and the new fixture all ran through at tt. The cause was not found, and no fix is claimed for it.
