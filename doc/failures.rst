@@ -108,7 +108,7 @@ The headroom bench lists every MOS of the filter at rest and takes the least vds
 
 Tracking the transresistance mirrors' vdsat alone does not mend it. The same vbnc and vbpc also bias the output stage's wide-swing diode cascodes, whose own room is the diode unit's vgs less the drain level, and that vgs falls to 0.61 V hot. The transresistance cascodes run at four times the output stage's current density, so their vgs is about 90 mV higher for the same gate. Taken from the operating points at each corner, the window in which every mirror bottom and every diode cascode keeps 100 mV is 31 mV (NMOS) and 88 mV (PMOS) wide at tt, 140 and 227 mV at slow_cold, and -81 and -43 mV at fast_hot. Its centre sits a fixed 14 mV (NMOS) and 50 mV (PMOS) from where the resistors put the drains at all three corners.
 
-The bias now centres both windows: 35 kOhm for vbnc and 39 kOhm for vbpc, with the bias block's own cascodes two units wide. The least margin is 112.2 mV at tt, 162.5 mV at slow_cold and 58.9 mV at fast_hot (COA B's o1_ndiode_cascode, with the transresistance return diodes 4 mV above it). The row stays open: at fast_hot it needs a change in the COA stages, for example transresistance cascodes at the output stage's current density, or separate cascode biases for the output stage.
+The bias now centres both windows: 35 kOhm for vbnc and 39 kOhm for vbpc, with the bias block's own cascodes two units wide. The least margin is 112.2 mV at tt, 162.5 mV at slow_cold and 58.9 mV at fast_hot (COA B's o1_ndiode_cascode, with COA A's transresistance return diode 1 mV above it). The row stays open: at fast_hot it needs a change in the COA stages, for example transresistance cascodes at the output stage's current density, or separate cascode biases for the output stage.
 
 DC operating point at slow_cold, mended
 ---------------------------------------
