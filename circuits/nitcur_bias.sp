@@ -14,7 +14,7 @@ Xref_source ref_source vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=1
 * make vbp from one NMOS unit
 * The sink cascodes of vbp and vbpc take their gate from vcm, not vbnc: vbnc is made from
 * vbp and vbpc, and that circle kept the operating point from converging directly at
-* slow_cold. vcm leaves each sink 0.6 V or more of vds.
+* slow_cold. vcm leaves each sink 0.55 V or more of vds.
 Xvbp_sink vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 10 uA
 Xvbp_sink_cascode vbp vcm vbp_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
 Xvbp_source vbp_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, diode through its cascode
@@ -37,7 +37,7 @@ Xvbnc_diode vbnc vbnc vbnc_source vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p p
 Xvbnc_resistor vbnc_source vss vss rppd w=1u l=135.6u
 
 * start cascodes from zero
-* With vbnc at 0 V every NMOS cascode is off and the bench current lifts vbn; this device then pulls vbnc up. At rest vbn is 0.5 V below vbnc and it is off.
+* With vbnc at 0 V every NMOS cascode on it is off and the bench current lifts vbn; this device then pulls vbnc up. At rest vbn is 0.5 V below vbnc and it is off.
 Xstart vdd vbn vbnc vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * divide supply for vcm

@@ -115,7 +115,7 @@ DC operating point at slow_cold, mended
 
 With both COAs on the bias block, gmin and source stepping failed at slow_cold and every bench there took ngspice's transient fallback. None of these options changed that: itl1=1000, itl6=200, gminsteps=20, gminfactor=2 and 1.3, gmin=1e-13, abstol=1e-11, vntol=1e-5, rshunt=1e12, klu, noopiter, reltol=1e-3. Each COA alone on the bias converged. Buffering each bias net of COA B in turn with an ideal copy found the cause: only a shared vbnc failed. vbnc is made from vbp and vbpc, and both of those were made through NMOS cascodes whose gate was vbnc, so the bias block held a circle with a state at zero that the stepping could not leave once both COAs loaded vbnc.
 
-The sink cascodes of vbp and vbpc now take their gate from vcm, which the supply divider makes with no help from the bias. Every bench at every corner now converges by gmin stepping or directly, with no transient fallback. The sinks' drains moved from about 0.33 V to 0.6 V or more, which raised the vbp and vbpc currents slightly; the resistors of vbnc and vbpc were set again for the headroom window afterwards.
+The sink cascodes of vbp and vbpc now take their gate from vcm, which the supply divider makes with no help from the bias. Every bench at every corner now converges by gmin stepping or directly, with no transient fallback. The sinks' drains moved from about 0.33 V to 0.56 V (slow_cold) to 0.96 V (fast_hot), which raised the vbp and vbpc currents by 1 to 3 %; the resistors of vbnc and vbpc were set again for the headroom window afterwards.
 
 Start-up with the reference
 ---------------------------
