@@ -14,6 +14,11 @@ STEP_TOLERANCE = 0.01
 
 # Distance between a record's fundamental and the stated test frequency, as a fraction
 FREQUENCY_TOLERANCE = 0.01
+# Drain current below which a MOS counts as off, in amperes
+OFF_CURRENT = 1e-9
+
+# Operating-point quantities that the headroom needs of every MOS
+HEADROOM_QUANTITIES = ("vds", "vdss", "ids")
 
 
 class MeasureError(Exception):
@@ -385,6 +390,85 @@ def recovery_percent(time, signal, frequency, burst_end):
     if swing <= 0:
         raise MeasureError("the last period of the record does not swing")
     return 100 * np.max(np.abs(after - steady)) / swing
+# Headroom
+
+
+def read_devices(path):
+    """Read ngspice's 'show' listing (set altshow) and return {device: {quantity: value}}.
+
+    Each device opens with its full instance name and a colon, then one line
+    for its model and one 'quantity value' line for each quantity asked; a
+    quantity that the device lacks reads as a row of question marks.
+    """
+    # read the text
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+
+    # split into devices
+    devices = {}
+    current = None
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) == 1 and line[0] != " " and fields[0].endswith(":"):
+            current = {}
+            devices[fields[0][:-1]] = current
+        elif current is None:
+            raise MeasureError(f"{path}, line {number}: a value before any device name")
+        elif fields[0] == "model":
+            current["model"] = fields[-1]
+        elif len(fields) == 2:
+            current[fields[0]] = fields[1]
+        else:
+            raise MeasureError(f"{path}, line {number}: '{line.strip()}' is not 'quantity value'")
+    if not devices:
+        raise MeasureError(f"{path}: no device in the listing")
+    return devices
+
+
+def saturation_margins(devices):
+    """Return {device: (vds - vdsat, vds, vdsat)} of every MOS that conducts.
+
+    A MOS is a device that reports all of HEADROOM_QUANTITIES as numbers (PSP
+    gives vds and vdss of either polarity as positive when the device is
+    forward biased). A device that reports none of them is some other element and is
+    skipped, as is a MOS below OFF_CURRENT, such as a start-up device at rest.
+    """
+    margins = {}
+    for name, quantities in devices.items():
+        # skip other elements
+        present = [quantity for quantity in HEADROOM_QUANTITIES
+                   if quantities.get(quantity, "?").strip("?")]
+        if not present:
+            continue
+        if len(present) != len(HEADROOM_QUANTITIES):
+            missing = sorted(set(HEADROOM_QUANTITIES) - set(present))
+            raise MeasureError(f"{name}: no value for {', '.join(missing)}")
+
+        # read the numbers
+        values = {}
+        for quantity in HEADROOM_QUANTITIES:
+            try:
+                values[quantity] = float(quantities[quantity])
+            except ValueError:
+                raise MeasureError(
+                    f"{name}: {quantity} '{quantities[quantity]}' is not a number") from None
+            if not math.isfinite(values[quantity]):
+                raise MeasureError(f"{name}: {quantity} is not a finite number")
+
+        # skip devices that are off
+        if abs(values["ids"]) < OFF_CURRENT:
+            continue
+        margins[name] = (values["vds"] - values["vdss"], values["vds"], values["vdss"])
+    if not margins:
+        raise MeasureError("no conducting MOS in the listing")
+    return margins
 
 
 # Subcommands
@@ -411,8 +495,8 @@ def measure_drift(path_at_temperature, path_at_25c):
     }
 
 
-def measure_loop(name, path_run1, path_run2):
-    """Return (phase margin, crossover) of one loop from its two probe runs."""
+def read_loop(name, path_run1, path_run2):
+    """Return (frequency, loop gain) of one loop from its two probe runs."""
     names = ["probe_v", "probe_i"]
     run1 = read_table(path_run1, "frequency", complex_vectors=names)
     run2 = read_table(path_run2, "frequency", complex_vectors=names)
@@ -421,8 +505,13 @@ def measure_loop(name, path_run1, path_run2):
             run2["frequency"], frequency, rtol=1e-6, atol=0):
         raise MeasureError(
             f"loop {name}: {path_run1} and {path_run2} hold different frequencies")
-    loop_gain = tian_loop_gain(
+    return frequency, tian_loop_gain(
         run1["probe_v"], run1["probe_i"], run2["probe_v"], run2["probe_i"])
+
+
+def measure_loop(name, path_run1, path_run2):
+    """Return (phase margin, crossover) of one loop from its two probe runs."""
+    frequency, loop_gain = read_loop(name, path_run1, path_run2)
     try:
         return phase_margin(frequency, loop_gain)
     except MeasureError as error:
@@ -440,6 +529,32 @@ def measure_loops(a_run1, a_run2, b_run1, b_run2):
         "fc_b_mhz": crossover_b / 1e6,
         "pm_deg": min(margin_a, margin_b),
     }
+
+
+def measure_named_loops(runs):
+    """Return each loop's margin and crossover, and the least margin, from {name: (run 1, run 2)}.
+
+    A loop whose |T| stays below 1 at every frequency is stable by its gain
+    alone: it gets its peak |T| in dB and no margin, and takes no part in the least.
+    """
+    figures, margins = {}, []
+    for name, (path_run1, path_run2) in runs.items():
+        frequency, loop_gain = read_loop(name, path_run1, path_run2)
+        peak = np.max(np.abs(loop_gain))
+        if np.isfinite(peak) and peak < 1:
+            figures[f"peak_{name}_db"] = 20 * math.log10(peak)
+            continue
+        try:
+            margin, crossover = phase_margin(frequency, loop_gain)
+        except MeasureError as error:
+            raise MeasureError(f"loop {name}: {error}") from None
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"fc_{name}_mhz"] = crossover / 1e6
+        margins.append(margin)
+    if not margins:
+        raise MeasureError("no loop crosses unity gain, so no phase margin exists")
+    figures["pm_deg"] = min(margins)
+    return figures
 
 
 def measure_hd3(path, frequency):
@@ -472,6 +587,18 @@ def measure_recovery(path, frequency, burst_end):
             table["time"], table["iout"], frequency, burst_end)}
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
+def measure_headroom(path):
+    """Return the least saturation margin in mV and the line that names its device."""
+    devices = read_devices(path)
+    try:
+        margins = saturation_margins(devices)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    device = min(margins, key=lambda name: margins[name][0])
+    margin, vds, vdsat = margins[device]
+    note = (f"least margin of {len(margins)} conducting MOS: {device}, "
+            f"vds {vds:.4f} V, vdsat {vdsat:.4f} V")
+    return {"margin_mv": margin * 1e3}, note
 
 
 def main(argv=None):
@@ -494,9 +621,13 @@ def main(argv=None):
     recovery.add_argument("file")
     recovery.add_argument("--frequency", type=float, required=True, metavar="HZ")
     recovery.add_argument("--burst-end", type=float, required=True, metavar="SECONDS")
+    headroom = commands.add_parser(
+        "headroom", help="least vds - vdsat of every MOS in an ngspice 'show' listing")
+    headroom.add_argument("file")
     arguments = parser.parse_args(argv)
 
     # measure before printing anything
+    notes = []
     try:
         if arguments.command == "corner":
             figures = measure_corner(arguments.file)
@@ -505,6 +636,9 @@ def main(argv=None):
         elif arguments.command == "loop":
             figures = measure_loops(
                 arguments.a_run1, arguments.a_run2, arguments.b_run1, arguments.b_run2)
+        elif arguments.command == "headroom":
+            figures, note = measure_headroom(arguments.file)
+            notes.append(note)
         elif arguments.command == "hd3":
             figures = measure_hd3(arguments.file, arguments.frequency)
         else:
@@ -513,6 +647,8 @@ def main(argv=None):
     except MeasureError as error:
         print(f"nitcur.measure {arguments.command}: error: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(f"nitcur.measure {arguments.command}: {note}")
     print(report)
     return 0
 

@@ -13,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 # import the package from this checkout
 sys.path.insert(0, str(ROOT))
-from nitcur import measure  # noqa: E402
+from nitcur import bias_loops, measure  # noqa: E402
 
 # Twenty points a decade, and a hundred for drift
 GRID = np.logspace(3, 9, 6 * 20 + 1)
@@ -270,6 +270,38 @@ def test_loop_margin_is_the_lesser_in_either_order(tmp_path, capsys):
         assert result["pm_deg"] == min(result["pm_a_deg"], result["pm_b_deg"])
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_named_loops_take_the_least_margin_in_either_order(tmp_path, order):
+    low, high = AmplifierLoop(pole2=1e6), AmplifierLoop(pole2=5e6)
+    runs = {}
+    for name, loop in (("low", low), ("high", high))[::order]:
+        v1, i1, v2, i2 = loop.runs(GRID)
+        runs[name] = [write_wrdata(tmp_path / f"{name}{run}.txt", "frequency", GRID,
+                                   probe_v=v, probe_i=i)
+                      for run, (v, i) in ((1, (v1, i1)), (2, (v2, i2)))]
+    result = measure.measure_named_loops(runs)
+    assert result["pm_low_deg"] == pytest.approx(low.margin(), abs=0.5)
+    assert result["pm_high_deg"] == pytest.approx(high.margin(), abs=0.5)
+    assert result["pm_deg"] == pytest.approx(low.margin(), abs=0.5)
+
+
+def test_a_loop_below_unity_gets_its_peak_and_no_margin(tmp_path):
+    stable, weak = AmplifierLoop(), AmplifierLoop(gain=0.5)
+    runs = {}
+    for name, loop in (("stable", stable), ("weak", weak)):
+        v1, i1, v2, i2 = loop.runs(GRID)
+        runs[name] = [write_wrdata(tmp_path / f"{name}{run}.txt", "frequency", GRID,
+                                   probe_v=v, probe_i=i)
+                      for run, (v, i) in ((1, (v1, i1)), (2, (v2, i2)))]
+    result = measure.measure_named_loops(runs)
+    peak = max(abs(weak.loop_gain(GRID)))
+    assert result["peak_weak_db"] == pytest.approx(20 * math.log10(peak), abs=0.01)
+    assert "pm_weak_deg" not in result
+    assert result["pm_deg"] == pytest.approx(stable.margin(), abs=0.5)
+    with pytest.raises(measure.MeasureError, match="no loop crosses unity"):
+        measure.measure_named_loops({"weak": runs["weak"]})
+
+
 @pytest.mark.parametrize("scale, message", [(0.5, "below 1 at the lowest"),
                                             (10.0, "never falls through 1")])
 def test_loop_fails_without_a_crossover(scale, message):
@@ -317,6 +349,99 @@ def test_harmonics_fail_on_uneven_steps():
     time[100:] += 0.5e-9
     with pytest.raises(measure.MeasureError, match="not uniform"):
         measure.harmonics(time, iout, 1e5)
+
+
+# Headroom
+
+
+def write_listing(path, devices):
+    """Write devices as ngspice's 'show' does with altshow; None prints as question marks."""
+    lines = []
+    for name, model, quantities in devices:
+        lines.append(f"{name}:")
+        lines.append(f"    {'model':<19}= {model}")
+        for quantity, value in quantities.items():
+            shown = "?????????" if value is None else f"{value:g}"
+            lines.append(f"{quantity:>11} {shown:>21}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def mos(name, vds, vdss, ids=1e-5):
+    return (f"n.x1.{name}.nsg13_hv_nmos", f"x1.{name}:sg13g2_hv_nmos_psp",
+            {"vds": vds, "vdss": vdss, "ids": ids})
+
+
+RESISTOR = ("n.x1.xr.nr1", "x1.xr:res_rppd", {"vds": None, "vdss": None, "ids": None})
+
+
+def headroom_output(out):
+    """Split the command's output into its note and its figures."""
+    note, *rest = out.splitlines()
+    return note, figures("\n".join(rest))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_is_the_least_margin_in_either_order(tmp_path, capsys, order):
+    devices = [mos("xwide", 0.45, 0.15), mos("xnarrow", 0.33, 0.25), RESISTOR,
+               mos("xmiddle", 0.40, 0.20, ids=-2e-6)][::order]
+    path = write_listing(tmp_path / "headroom.txt", devices)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert (code, err) == (0, "")
+    note, result = headroom_output(out)
+    assert result["margin_mv"] == pytest.approx(80.0, abs=1e-6)
+    assert "n.x1.xnarrow.nsg13_hv_nmos" in note and "of 3 conducting MOS" in note
+
+
+def test_headroom_keeps_the_sign_of_a_device_out_of_saturation(tmp_path, capsys):
+    devices = [mos("xgood", 0.50, 0.20), mos("xlinear", 0.05, 0.25)]
+    path = write_listing(tmp_path / "headroom.txt", devices)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert code == 0
+    assert headroom_output(out)[1]["margin_mv"] == pytest.approx(-200.0, abs=1e-6)
+
+
+def test_headroom_skips_a_device_that_is_off(tmp_path, capsys):
+    devices = [mos("xstart", 0.01, 0.12, ids=7e-20), mos("xunit", 0.35, 0.22)]
+    path = write_listing(tmp_path / "headroom.txt", devices)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert code == 0
+    note, result = headroom_output(out)
+    assert result["margin_mv"] == pytest.approx(130.0, abs=1e-6)
+    assert "xunit" in note and "of 1 conducting MOS" in note
+
+
+@pytest.mark.parametrize("devices, message", [
+    ([RESISTOR], "no conducting MOS"),
+    ([mos("xunit", 0.35, 0.22, ids=1e-12)], "no conducting MOS"),
+    ([("n.x1.xm.nsg13_hv_nmos", "x1.xm:sg13g2_hv_nmos_psp",
+       {"vds": 0.3, "vdss": None, "ids": 1e-5})], "no value for vdss"),
+])
+def test_headroom_fails_without_a_whole_device(tmp_path, capsys, devices, message):
+    path = write_listing(tmp_path / "headroom.txt", devices)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert code == 1 and out == ""
+    assert message in err
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no device in the listing"),
+    ("       vds  0.3\n", "a value before any device name"),
+    ("n.x1.xm.nsg13_hv_nmos:\n       vds  0.3x1\n      vdss  0.2\n       ids  1e-05\n",
+     "vds '0.3x1' is not a number"),
+    ("n.x1.xm.nsg13_hv_nmos:\n       vds  0.3 V\n", "is not 'quantity value'"),
+])
+def test_headroom_fails_on_a_garbled_listing(tmp_path, capsys, text, message):
+    path = tmp_path / "headroom.txt"
+    path.write_text(text)
+    code, out, err = run_main(["headroom", path], capsys)
+    assert code == 1 and out == ""
+    assert message in err
+
+
+def test_headroom_fails_on_a_missing_listing(tmp_path, capsys):
+    code, out, err = run_main(["headroom", tmp_path / "absent.txt"], capsys)
+    assert code == 1 and out == "" and "no such file" in err
 
 
 # Bad inputs
@@ -450,3 +575,36 @@ def test_recovery_command_reads_its_file(tmp_path, capsys):
     code, out, err = run_main(["recovery", CASES / "garbled_ac.txt", "--frequency", "1e5",
                                "--burst-end", "40e-6"], capsys)
     assert code == 1 and out == "" and "first column" in err
+
+# Bias loop probe
+
+BIAS = """.subckt nitcur_bias vdd vss iref vcm vcg vbn vbnc vbp vbpc
+X17 iref vbnc ref_source vss sg13_hv_nmos w=16u l=1u
+X3 ref_source vbn vss vss sg13_hv_nmos w=8u
++ l=2u
+X9 vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u
+X4 replica_drain vcg replica vss sg13_hv_nmos w=48u l=1u ng=2
+X5 vcg replica common vss sg13_hv_nmos w=20u l=4u
+.ends nitcur_bias
+.subckt nitcur_tr vdd vss inp inn a vcg vbn vbnc vbp vbpc
+X1 inp_drain vcg inp vss sg13_hv_nmos w=24u l=1u
+.ends nitcur_tr
+"""
+
+
+def test_probe_breaks_each_loop_at_its_closing_gate():
+    probed = bias_loops.break_loops(BIAS).splitlines()
+    assert "X3 ref_source reference_return vss vss sg13_hv_nmos w=8u l=2u" in probed
+    assert "X4 replica_drain vcg_return replica vss sg13_hv_nmos w=48u l=1u ng=2" in probed
+    # the other gates on vbn and vcg stay where they were
+    assert "X9 vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u" in probed
+    assert "X1 inp_drain vcg inp vss sg13_hv_nmos w=24u l=1u" in probed
+    bias_end = probed.index(".ends nitcur_bias")
+    assert probed[bias_end - 4:bias_end] == [
+        "vprobe_vcg vcg vcg_return dc 0 ac 0", "iprobe_vcg 0 vcg dc 0 ac 0",
+        "vprobe_reference vbn reference_return dc 0 ac 0", "iprobe_reference 0 vbn dc 0 ac 0"]
+
+
+def test_probe_fails_when_a_loop_is_not_found():
+    with pytest.raises(bias_loops.ProbeError, match="loop vcg"):
+        bias_loops.break_loops(BIAS.replace("vcg replica vss", "vcg other vss"))
