@@ -12,11 +12,21 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "bias_loops.sp"
 
 # Loops of nitcur_bias: the net its amplifier drives, and the MOS whose gate closes it,
-# found by its gate and source nets so that instance names do not matter
+# found by its gate and its other terminals so that instance names do not matter
 LOOPS = {
-    "vcg": {"drive": "vcg", "gate": "vcg", "source": "replica"},
-    "reference": {"drive": "vbn", "gate": "vbn", "source": "vss", "drain": "ref_source"},
+    "vcg": {"drive": "vcg", "gate": "vcg", "terminals": {"replica"}},
+    "reference": {"drive": "vbn", "gate": "vbn", "terminals": {"ref_source", "vss"}},
 }
+
+# Where the loops live: the bias cell in a schematic, or the flat core that Magic
+# extracted, whose inner nets of the bias instance carry its name as a prefix
+HOSTS = {
+    "nitcur_bias": {"prefix": "", "instance": "xfilter.xopen.xcore.xbias."},
+    "nitcur_core": {"prefix": "xbias_", "instance": "xfilter.xopen.xcore."},
+}
+
+# Nets that keep their names inside the extracted core
+CORE_NETS = {"vdd", "vss", "iref", "vcm", "vcg", "vbn", "vbnc", "vbp", "vbpc"}
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -36,13 +46,31 @@ def logical_lines(text):
     return lines
 
 
+def host_of(cells):
+    """Return the name of the subcircuit that holds the bias loops in a netlist."""
+    names = set(re.findall(r"^\.subckt\s+(\S+)", cells, flags=re.IGNORECASE | re.MULTILINE))
+    names = {name.lower() for name in names}
+    for host in HOSTS:
+        if host in names:
+            return host
+    raise ProbeError(f"no subcircuit of {', '.join(HOSTS)} in the netlist")
+
+
+def net_name(net, host):
+    """Return a bias net's name as the host subcircuit spells it."""
+    return net if net in CORE_NETS else HOSTS[host]["prefix"] + net
+
+
 def break_loops(cells):
-    """Return the cells netlist with a Tian probe in each loop of nitcur_bias.
+    """Return the cells netlist with a Tian probe in each bias loop, and its host.
 
     The closing MOS of each loop gets its gate on a new net, NAME_return, and
     vprobe_NAME (from the driven net to NAME_return) and iprobe_NAME (into the
-    driven net) are added inside the subcircuit, both with zero AC magnitude.
+    driven net) are added inside the host subcircuit, both with zero AC
+    magnitude. Every finger of the closing MOS moves, since an extracted
+    netlist holds each finger as a device of its own.
     """
+    host = host_of(cells)
     lines = logical_lines(cells)
     inside = False
     found = {name: 0 for name in LOOPS}
@@ -51,21 +79,22 @@ def break_loops(cells):
         fields = line.split()
         lowered = [field.lower() for field in fields]
 
-        # find the bias subcircuit
-        if lowered[:2] == [".subckt", "nitcur_bias"]:
+        # find the host subcircuit
+        if lowered[:2] == [".subckt", host]:
             inside = True
         elif inside and lowered[:1] == [".ends"]:
             for name, loop in LOOPS.items():
-                result.append(f"vprobe_{name} {loop['drive']} {name}_return dc 0 ac 0")
-                result.append(f"iprobe_{name} 0 {loop['drive']} dc 0 ac 0")
+                drive = net_name(loop["drive"], host)
+                result.append(f"vprobe_{name} {drive} {name}_return dc 0 ac 0")
+                result.append(f"iprobe_{name} 0 {drive} dc 0 ac 0")
             inside = False
 
         # move the closing gate
         elif inside and len(fields) > 5 and lowered[5] in MOS_MODELS:
             drain, gate, source = lowered[1:4]
             for name, loop in LOOPS.items():
-                if (gate == loop["gate"] and source == loop["source"]
-                        and drain == loop.get("drain", drain)):
+                terminals = {net_name(net, host) for net in loop["terminals"]}
+                if gate == net_name(loop["gate"], host) and terminals <= {drain, source}:
                     fields[2] = f"{name}_return"
                     line = " ".join(fields)
                     found[name] += 1
@@ -74,8 +103,8 @@ def break_loops(cells):
     # check that each loop was broken
     for name, count in found.items():
         if count == 0:
-            raise ProbeError(f"loop {name}: no MOS of nitcur_bias matches {LOOPS[name]}")
-    return "\n".join(result) + "\n"
+            raise ProbeError(f"loop {name}: no MOS of {host} matches {LOOPS[name]}")
+    return "\n".join(result) + "\n", host
 
 
 def inline(path, skip, seen=None):
@@ -106,14 +135,15 @@ def main():
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
     # write the probed deck
-    print("bias_loops: breaking the vcg and reference loops of nitcur_bias", flush=True)
+    print("bias_loops: breaking the vcg and reference loops", flush=True)
     try:
-        probed = break_loops(cells)
+        probed, host = break_loops(cells)
     except ProbeError as error:
         print(f"bias_loops: error: {error}", file=sys.stderr)
         return 1
     names = set(re.findall(r"^\.subckt\s+(\S+)", cells, flags=re.IGNORECASE | re.MULTILINE))
     title, _, body = inline(DECK, {name.lower() for name in names}).partition("\n")
+    body = body.replace(HOSTS["nitcur_bias"]["instance"], HOSTS[host]["instance"])
     (folder / "bias_loops.sp").write_text(f"{title}\n{header}\n{probed}\n{body}\n")
 
     # run the four probe analyses

@@ -593,7 +593,9 @@ X1 inp_drain vcg inp vss sg13_hv_nmos w=24u l=1u
 
 
 def test_probe_breaks_each_loop_at_its_closing_gate():
-    probed = bias_loops.break_loops(BIAS).splitlines()
+    probed, host = bias_loops.break_loops(BIAS)
+    probed = probed.splitlines()
+    assert host == "nitcur_bias"
     assert "X3 ref_source reference_return vss vss sg13_hv_nmos w=8u l=2u" in probed
     assert "X4 replica_drain vcg_return replica vss sg13_hv_nmos w=48u l=1u ng=2" in probed
     # the other gates on vbn and vcg stay where they were
@@ -603,6 +605,34 @@ def test_probe_breaks_each_loop_at_its_closing_gate():
     assert probed[bias_end - 4:bias_end] == [
         "vprobe_vcg vcg vcg_return dc 0 ac 0", "iprobe_vcg 0 vcg dc 0 ac 0",
         "vprobe_reference vbn reference_return dc 0 ac 0", "iprobe_reference 0 vbn dc 0 ac 0"]
+
+
+# An extracted core: flat, inner nets prefixed, fingers apart, drain and source either way
+CORE = """.subckt nitcur_core vdd vss iref vcm ina oa1 oa4 inb ob1 ob4
+X0 vss vbn xbias_ref_source vss sg13_hv_nmos ad=2.72p pd=16.68u as=2.72p ps=16.68u w=8u l=2u
+X1 xbias_replica_drain vcg xbias_replica vss sg13_hv_nmos w=24u l=1u
+X2 xbias_replica vcg xbias_replica_drain vss sg13_hv_nmos w=24u l=1u
+X3 xbias_vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u
+X4 xcoa_a_xcoa_xtr_inp_drain vcg ina vss sg13_hv_nmos w=24u l=1u
+.ends nitcur_core
+"""
+
+
+def test_probe_breaks_the_loops_of_an_extracted_core():
+    probed, host = bias_loops.break_loops(CORE)
+    probed = probed.splitlines()
+    assert host == "nitcur_core"
+    assert probed[1].split()[2] == "reference_return"
+    assert probed[2].split()[2] == "vcg_return" and probed[3].split()[2] == "vcg_return"
+    assert probed[4].split()[2] == "vbn" and probed[5].split()[2] == "vcg"
+    assert probed[6:10] == [
+        "vprobe_vcg vcg vcg_return dc 0 ac 0", "iprobe_vcg 0 vcg dc 0 ac 0",
+        "vprobe_reference vbn reference_return dc 0 ac 0", "iprobe_reference 0 vbn dc 0 ac 0"]
+
+
+def test_probe_fails_without_a_bias_host():
+    with pytest.raises(bias_loops.ProbeError, match="no subcircuit"):
+        bias_loops.break_loops(CORE.replace("nitcur_core", "other_core"))
 
 
 def test_probe_fails_when_a_loop_is_not_found():
