@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff response
+.PHONY: test unit signoff response layout layout-picture
 
 # run the unit tests, then sign-off on every configuration
 test: unit signoff
@@ -22,3 +22,11 @@ signoff:
 response:
 	signoff sim signoff/nitcur.toml ac --corner tt
 	$(PYTHON) -m nitcur.plot response build/signoff/nitcur.sim.ac/spec/ac/tt/ac.txt doc/response.png
+
+# draw the core into build/layout/nitcur_core.gds
+layout:
+	$${PYTHON_EXE:-$(PYTHON)} layout/core.py build/layout/nitcur_core.gds
+
+# picture the drawn core into doc/layout.png
+layout-picture: layout
+	klayout -zz -rd source=build/layout/nitcur_core.gds -rd picture=doc/layout.png -r layout/picture.py

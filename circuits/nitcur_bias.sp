@@ -63,12 +63,4 @@ Xamplifier_diode amplifier_mirror amplifier_mirror vdd vdd sg13_hv_pmos w=20u l=
 Xamplifier_load vcg amplifier_mirror vdd vdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * 2 pF sets the loop's dominant pole and shunts what the inputs couple into vcg
 Xvcg_decoupling vcg vss cap_cmim w=36.5u l=36.5u
-
-* load long nets
-Xwire_vcg vcg vss cparasitic c=30f
-Xwire_vcm vcm vss cparasitic c=30f
-Xwire_vbn vbn vss cparasitic c=30f
-Xwire_vbnc vbnc vss cparasitic c=30f
-Xwire_vbp vbp vss cparasitic c=30f
-Xwire_vbpc vbpc vss cparasitic c=30f
 .ends nitcur_bias

@@ -69,17 +69,4 @@ Xo1_ndiode o1_ndiode_drain cm_ndiode vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=
 Xo1_ndiode_cascode cm_ndiode vbnc o1_ndiode_drain vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit cascode
 Xo1_n1 o1_n1_drain cm_ndiode vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ unit
 Xo1_n1_cascode o1 vbnc o1_n1_drain vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit cascode
-
-* load long nets
-Xwire_a a vss cparasitic c=10f
-* x and the follower sources also carry the n-well of their PMOS
-Xwire_x x vss cparasitic c=40f
-Xwell_a_high a_high vss cparasitic c=20f
-Xwell_cm_high cm_high vss cparasitic c=20f
-Xwire_a_pdiode a_pdiode vss cparasitic c=15f
-Xwire_a_ndiode a_ndiode vss cparasitic c=15f
-Xwire_cm_pdiode cm_pdiode vss cparasitic c=10f
-Xwire_cm_ndiode cm_ndiode vss cparasitic c=10f
-Xwire_o4 o4 vss cparasitic c=20f
-Xwire_o1 o1 vss cparasitic c=20f
 .ends nitcur_out

@@ -39,9 +39,4 @@ Xinn_return_output inn_return_output_source inn_turn vss vss sg13_hv_nmos w={uni
 
 * compensate node a
 Xca a vss cap_cmim w={sqrt(compensation/1.5e-3)} l={sqrt(compensation/1.5e-3)}
-
-* load long nets
-Xwire_a a vss cparasitic c=20f
-Xwire_inp inp vss cparasitic c=20f
-Xwire_inn inn vss cparasitic c=20f
 .ends nitcur_tr

@@ -100,3 +100,23 @@ The unit tests of the measurements failed in three places while they were writte
 - Tian's loop gain from ngspice output at a loop gain near 1e-6 differed by more than 1e-5 in absolute terms, because ngspice prints nine digits. The test compares such points with an absolute tolerance of 1e-5.
 - The corner drift interpolated between 20 points a decade was off by more than the drift it measured, so the drift bench sweeps 100 points a decade.
 - The return difference D of Tian's method loses digits by cancellation when the loop gain is near 1e-8, so the test holds it to a relative 1e-6.
+
+Drawn core: off-grid shapes
+---------------------------
+
+The first DRC run of the drawn core found 70,000 shapes off the 5 nm grid. The compensation capacitors take their side from the square root of their capacitance (54.77 um for COA A), and the script placed the tab and the rows above such a capacitor at that side, so every cell above it sat off the grid. The script now snaps every size it hands to the kit's cells and every coordinate it draws to 5 nm.
+
+Drawn core: well and thick oxide at a row's end tie
+---------------------------------------------------
+
+NW.e1 (NWell 0.62 um around a tie inside thick oxide) and TGO.a (thick oxide 0.27 um beyond Activ) failed at every row that ends in a tie. The well of a group and the row's thick-oxide shape ran from box edge to box edge, and a tie's box reaches only 0.24 um (ntap1) or 0.03 um (ptap1) beyond its Activ. The well now reaches 0.4 um beyond the boxes of its group, and the thick oxide 0.8 um beyond the row.
+
+Drawn core: lone via pads
+-------------------------
+
+M2.d, M3.d and M4.d (least area 0.144 um2) failed at the eight stacks that lift the capacitor plates to Metal1: the kit's via_stack leaves 0.29 x 0.20 um pads on the middle metals. Each such stack now gets a 0.4 um square on Metal2 to Metal4.
+
+Drawn core: PMOS rows tied only at their ends
+---------------------------------------------
+
+LU.a (P+ in a well within 20 um of a well tie) failed in the long PMOS rows: COA A's mirror rows of twelve fingers and the output rows of fourteen had ties only at both ends. The ties now stand every four to six fingers, placed symmetrically so that each common-centroid group keeps its centre.
