@@ -16,88 +16,96 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "nitcur_core.sp")
 TOP = "nitcur_core"
 
-# Columns from left to right, rows from bottom to top. Each row is a kind and
-# its items by instance name; a name without a dot takes the column's prefix.
+# Columns from left to right, each of blocks and their rows from bottom to
+# top. Each row is a kind and its items by instance name; a name without a
+# dot takes the block's prefix.
 # A device named k times is drawn as k equal pieces, so that matched groups
 # can interleave. "dummy" copies its neighbour's piece with every terminal on
 # the rail; "tap" is a substrate tie in an NMOS row and a well tie in a PMOS row.
 PLACEMENT = [
-    ("bias", [
-        ("cap", "vcm_decoupling vcg_decoupling"),
-        ("resistor", "pin pin vbpc_resistor vbpc_resistor vbpc_resistor vbpc_resistor"
-                     " vbnc_resistor vbnc_resistor vbnc_resistor vbnc_resistor"
-                     " vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper"
-                     " vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower"),
-        ("nmos", "tap dummy ref_source vbp_sink vbpc_sink amplifier_tail dummy tap"
-                 " ref_cascode vbp_sink_cascode vbpc_sink_cascode vbnc_diode start tap"),
-        ("nmos", "tap dummy amplifier_plus amplifier_minus amplifier_minus amplifier_plus dummy tap"),
-        ("pmos", "tap vbp_source vbp_cascode vbpc_diode vbnc_source vbnc_cascode tap"
-                 " dummy amplifier_diode amplifier_load amplifier_load amplifier_diode dummy tap"),
-        ("pmos", "tap dummy replica_source replica_source dummy replica_cascode replica_cascode dummy tap"),
-    ]),
-    ("coa_a.tr", [
-        ("cap", "ca"),
-        ("nmos", "tap dummy inp_sink inn_sink inn_sink tap inp_sink inp_sink inn_sink bias.replica_sink tap"
-                 " bias.replica_sink inn_sink inp_sink inp_sink tap inn_sink inn_sink inp_sink dummy tap"),
-        ("nmos", "tap dummy inp_gate inn_gate inn_gate inp_gate inp_gate inn_gate bias.replica_gate tap"
-                 " bias.replica_gate inn_gate inp_gate inp_gate inn_gate inn_gate inp_gate dummy tap"),
-        ("nmos", "tap dummy inn_return_diode inn_return_output inn_return_output inn_return_diode tap"
-                 " inn_return_diode inn_return_output inn_return_output inn_return_diode tap"
-                 " inn_return_diode inn_return_output inn_return_output inn_return_diode dummy tap"),
-        ("nmos", "tap dummy inn_return_diode_cascode inn_return_output_cascode inn_return_output_cascode"
-                 " inn_return_diode_cascode inn_return_diode_cascode inn_return_output_cascode"
-                 " inn_return_output_cascode inn_return_diode_cascode inn_return_diode_cascode"
-                 " inn_return_output_cascode inn_return_output_cascode inn_return_diode_cascode dummy tap"),
-        ("pmos", "tap dummy inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode tap"
-                 " inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode tap"
-                 " inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode dummy tap"),
-        ("pmos", "tap dummy inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode tap"
-                 " inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode tap"
-                 " inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode dummy tap"),
-        ("pmos", "tap inp_mirror_diode_cascode inp_mirror_diode_cascode inp_mirror_diode_cascode"
-                 " inp_mirror_diode_cascode inp_mirror_diode_cascode inp_mirror_diode_cascode tap"
-                 " inp_mirror_output_cascode inp_mirror_output_cascode inp_mirror_output_cascode"
-                 " inp_mirror_output_cascode inp_mirror_output_cascode inp_mirror_output_cascode tap"
-                 " inn_mirror_diode_cascode inn_mirror_diode_cascode inn_mirror_diode_cascode"
-                 " inn_mirror_diode_cascode inn_mirror_diode_cascode inn_mirror_diode_cascode tap"
-                 " inn_mirror_output_cascode inn_mirror_output_cascode inn_mirror_output_cascode"
-                 " inn_mirror_output_cascode inn_mirror_output_cascode inn_mirror_output_cascode tap"),
-    ]),
-    ("coa_a.out", [
-        ("nmos", "tap dummy a_sink cm_sink dummy tap a_follower_n cm_follower_n a_driver_n cm_driver_n tap"),
-        ("nmos", "tap dummy o4_n1 o4_n2 o4_ndiode o4_n3 o4_n4 dummy tap"
-                 " dummy o1_n1 o1_ndiode o1_ndiode o1_n1 dummy tap"),
-        ("nmos", "tap o4_ndiode_cascode o4_n1_cascode o4_n2_cascode o4_n3_cascode o4_n4_cascode"
-                 " o1_ndiode_cascode o1_n1_cascode tap"),
-        ("pmos", "tap dummy o4_p1 o4_p2 o4_pdiode o4_p3 o4_p4 dummy tap"
-                 " dummy o1_p1 o1_pdiode o1_pdiode o1_p1 dummy tap"),
-        ("pmos", "tap o4_pdiode_cascode o4_p1_cascode o4_p2_cascode o4_p3_cascode o4_p4_cascode"
-                 " o1_pdiode_cascode o1_p1_cascode tap"),
-        ("pmos", "tap a_source cm_source tap a_follower_p tap cm_follower_p tap a_driver_p cm_driver_p"),
-    ]),
-    ("coa_b.tr", [
-        ("cap", "ca"),
-        ("nmos", "tap dummy inp_sink inn_sink inn_sink inp_sink dummy tap"
-                 " dummy inp_gate inn_gate dummy tap"),
-        ("nmos", "tap dummy inn_return_diode inn_return_output inn_return_output inn_return_diode dummy tap"
-                 " inn_return_diode_cascode inn_return_output_cascode tap"),
-        ("pmos", "tap dummy inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode dummy tap"),
-        ("pmos", "tap dummy inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode dummy"
-                 " inp_mirror_diode_cascode inp_mirror_output_cascode"
-                 " inn_mirror_diode_cascode inn_mirror_output_cascode tap"),
-    ]),
-    ("coa_b.out", [
-        ("nmos", "tap dummy a_sink cm_sink dummy tap a_follower_n cm_follower_n a_driver_n cm_driver_n tap"),
-        ("nmos", "tap dummy o4_n1 o4_n2 o4_ndiode o4_n3 o4_n4 dummy tap"
-                 " dummy o1_n1 o1_ndiode o1_ndiode o1_n1 dummy tap"),
-        ("nmos", "tap o4_ndiode_cascode o4_n1_cascode o4_n2_cascode o4_n3_cascode o4_n4_cascode"
-                 " o1_ndiode_cascode o1_n1_cascode tap"),
-        ("pmos", "tap dummy o4_p1 o4_p2 o4_pdiode o4_p3 o4_p4 dummy tap"
-                 " dummy o1_p1 o1_pdiode o1_pdiode o1_p1 dummy tap"),
-        ("pmos", "tap o4_pdiode_cascode o4_p1_cascode o4_p2_cascode o4_p3_cascode o4_p4_cascode"
-                 " o1_pdiode_cascode o1_p1_cascode tap"),
-        ("pmos", "tap a_source cm_source tap a_follower_p tap cm_follower_p tap a_driver_p cm_driver_p"),
-    ]),
+    [
+        ("coa_a.out", [
+            ("nmos", "tap dummy a_sink cm_sink dummy tap a_follower_n cm_follower_n a_driver_n cm_driver_n tap"),
+            ("nmos", "tap dummy o4_n1 o4_n2 o4_ndiode o4_n3 o4_n4 dummy tap"
+                     " dummy o1_n1 o1_ndiode o1_ndiode o1_n1 dummy tap"),
+            ("nmos", "tap o4_ndiode_cascode o4_n1_cascode o4_n2_cascode o4_n3_cascode o4_n4_cascode"
+                     " o1_ndiode_cascode o1_n1_cascode tap"),
+            ("pmos", "tap dummy o4_p1 o4_p2 o4_pdiode o4_p3 o4_p4 dummy tap"
+                     " dummy o1_p1 o1_pdiode o1_pdiode o1_p1 dummy tap"),
+            ("pmos", "tap o4_pdiode_cascode o4_p1_cascode o4_p2_cascode o4_p3_cascode o4_p4_cascode"
+                     " o1_pdiode_cascode o1_p1_cascode tap"),
+            ("pmos", "tap a_source cm_source tap a_follower_p tap cm_follower_p tap a_driver_p cm_driver_p"),
+        ]),
+    ],
+    [
+        ("coa_a.tr", [
+            ("cap", "ca bias.vcg_decoupling bias.vcm_decoupling"),
+            ("nmos", "tap dummy inp_sink inn_sink inn_sink tap inp_sink inp_sink inn_sink bias.replica_sink tap"
+                     " bias.replica_sink inn_sink inp_sink inp_sink tap inn_sink inn_sink inp_sink dummy tap"),
+            ("nmos", "tap dummy inp_gate inn_gate inn_gate inp_gate inp_gate inn_gate bias.replica_gate tap"
+                     " bias.replica_gate inn_gate inp_gate inp_gate inn_gate inn_gate inp_gate dummy tap"),
+            ("nmos", "tap dummy inn_return_diode inn_return_output inn_return_output inn_return_diode tap"
+                     " inn_return_diode inn_return_output inn_return_output inn_return_diode tap"
+                     " inn_return_diode inn_return_output inn_return_output inn_return_diode dummy tap"),
+            ("nmos", "tap dummy inn_return_diode_cascode inn_return_output_cascode inn_return_output_cascode"
+                     " inn_return_diode_cascode inn_return_diode_cascode inn_return_output_cascode"
+                     " inn_return_output_cascode inn_return_diode_cascode inn_return_diode_cascode"
+                     " inn_return_output_cascode inn_return_output_cascode inn_return_diode_cascode dummy tap"),
+            ("pmos", "tap dummy inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode tap"
+                     " inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode tap"
+                     " inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode dummy tap"),
+            ("pmos", "tap dummy inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode tap"
+                     " inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode tap"
+                     " inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode dummy tap"),
+            ("pmos", "tap inp_mirror_diode_cascode inp_mirror_diode_cascode inp_mirror_diode_cascode"
+                     " inp_mirror_diode_cascode inp_mirror_diode_cascode inp_mirror_diode_cascode tap"
+                     " inp_mirror_output_cascode inp_mirror_output_cascode inp_mirror_output_cascode"
+                     " inp_mirror_output_cascode inp_mirror_output_cascode inp_mirror_output_cascode tap"
+                     " inn_mirror_diode_cascode inn_mirror_diode_cascode inn_mirror_diode_cascode"
+                     " inn_mirror_diode_cascode inn_mirror_diode_cascode inn_mirror_diode_cascode tap"
+                     " inn_mirror_output_cascode inn_mirror_output_cascode inn_mirror_output_cascode"
+                     " inn_mirror_output_cascode inn_mirror_output_cascode inn_mirror_output_cascode tap"),
+        ]),
+    ],
+    [
+        ("coa_b.tr", [
+            ("cap", "ca"),
+            ("nmos", "tap dummy inp_sink inn_sink inn_sink inp_sink dummy tap"
+                     " dummy inp_gate inn_gate dummy tap"),
+            ("nmos", "tap dummy inn_return_diode inn_return_output inn_return_output inn_return_diode dummy tap"
+                     " inn_return_diode_cascode inn_return_output_cascode tap"),
+            ("pmos", "tap dummy inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode dummy tap"),
+            ("pmos", "tap dummy inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode dummy"
+                     " inp_mirror_diode_cascode inp_mirror_output_cascode"
+                     " inn_mirror_diode_cascode inn_mirror_output_cascode tap"),
+        ]),
+        ("bias", [
+            ("resistor", "pin pin vbpc_resistor vbpc_resistor vbpc_resistor vbpc_resistor"
+                         " vbnc_resistor vbnc_resistor vbnc_resistor vbnc_resistor"
+                         " vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper"
+                         " vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower"),
+            ("nmos", "tap dummy ref_source vbp_sink vbpc_sink amplifier_tail dummy tap"
+                     " ref_cascode vbp_sink_cascode vbpc_sink_cascode vbnc_diode start tap"),
+            ("nmos", "tap dummy amplifier_plus amplifier_minus amplifier_minus amplifier_plus dummy tap"),
+            ("pmos", "tap vbp_source vbp_cascode vbpc_diode vbnc_source vbnc_cascode tap"
+                     " dummy amplifier_diode amplifier_load amplifier_load amplifier_diode dummy tap"),
+            ("pmos", "tap dummy replica_source replica_source dummy replica_cascode replica_cascode dummy tap"),
+        ]),
+    ],
+    [
+        ("coa_b.out", [
+            ("nmos", "tap dummy a_sink cm_sink dummy tap a_follower_n cm_follower_n a_driver_n cm_driver_n tap"),
+            ("nmos", "tap dummy o4_n1 o4_n2 o4_ndiode o4_n3 o4_n4 dummy tap"
+                     " dummy o1_n1 o1_ndiode o1_ndiode o1_n1 dummy tap"),
+            ("nmos", "tap o4_ndiode_cascode o4_n1_cascode o4_n2_cascode o4_n3_cascode o4_n4_cascode"
+                     " o1_ndiode_cascode o1_n1_cascode tap"),
+            ("pmos", "tap dummy o4_p1 o4_p2 o4_pdiode o4_p3 o4_p4 dummy tap"
+                     " dummy o1_p1 o1_pdiode o1_pdiode o1_p1 dummy tap"),
+            ("pmos", "tap o4_pdiode_cascode o4_p1_cascode o4_p2_cascode o4_p3_cascode o4_p4_cascode"
+                     " o1_pdiode_cascode o1_p1_cascode tap"),
+            ("pmos", "tap a_source cm_source tap a_follower_p tap cm_follower_p tap a_driver_p cm_driver_p"),
+        ]),
+    ],
 ]
 
 # Spacings in um
@@ -369,9 +377,9 @@ def build_row(drawing, devices, prefix, kind, text):
     for index, word in enumerate(items):
         if isinstance(word, Item):
             continue
-        after = [item for other, item in real if other > index]
-        before = [item for other, item in real if other < index]
-        neighbour = (after or before[::-1])[0]
+        # take the nearest device; a tie between two takes the one after, a dummy the one before
+        lean = 0.5 if word == "tap" else -0.5
+        neighbour = min(real, key=lambda pair: abs(pair[0] - index - lean))[1]
         if word == "tap":
             items[index] = tap_item(drawing, kind, neighbour.bulk, height)
         else:
@@ -457,13 +465,14 @@ def draw(drawing, devices, ports):
     """Place every column, strap its rows to their tracks and join the tracks."""
     # build every row first, to know which nets leave a column
     columns = []
-    for prefix, rows in PLACEMENT:
+    for blocks in PLACEMENT:
         built = []
-        for kind, text in rows:
-            items = build_row(drawing, devices, prefix, kind, text)
-            nets = {net for item in items for net, _, _ in item.terminals}
-            built.append((kind, items, nets))
-        columns.append((prefix, built))
+        for prefix, rows in blocks:
+            for kind, text in rows:
+                items = build_row(drawing, devices, prefix, kind, text)
+                nets = {net for item in items for net, _, _ in item.terminals}
+                built.append((kind, items, nets))
+        columns.append((" and ".join(prefix for prefix, rows in blocks), built))
     found = {}
     for prefix, built in columns:
         for kind, items, nets in built:
@@ -537,7 +546,7 @@ def draw(drawing, devices, ports):
 def check_placed(devices):
     """Every schematic device placed."""
     placed = set()
-    for prefix, rows in PLACEMENT:
+    for prefix, rows in (block for blocks in PLACEMENT for block in blocks):
         for kind, text in rows:
             placed.update(word if "." in word else prefix + "." + word
                           for word in text.split() if word not in ("dummy", "tap"))

@@ -17,7 +17,7 @@ view.load_layer_props(colours)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 
 # hide the kit's marker layers, which would cover the drawing
 # TEXT, Substrate, HeatTrans, HeatRes, EXTBlock, PolyRes

@@ -71,6 +71,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/nitcur.toml` is sig
 
 Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patch under `tests/faults/` that `signoff` applies to a copy: COA B with an o4 of three units must fail dc_gain_typ, and COA A with the compensation capacitor of COA B must fail loop_pm.
 
+## Layout
+
+The core, nitcur_core (the bias block and both COAs with their compensation capacitors), is drawn by `layout/core.py` with the kit's PCells and straight wires. The script reads every device's w, l and fingers from the schematic in `circuits/`, so a resized device needs no change to it; a device added to the schematic must be named in its placement table, and the script stops and lists any device that is not. You build the GDS into `build/layout/` and check it with:
+
+    make layout
+    signoff run signoff/nitcur_core.toml --only drc,lvs,pex
+
+Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk beside each column joins a net's tracks, and Metal4 buses above the columns join the trunks. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load.
+
+![Layout of the drawn core](doc/layout.png)
+
+The picture is a generated file, written from the built GDS by `make layout-picture`.
+
 ## Files
 
 | Path | Contents |
@@ -80,7 +93,8 @@ Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patc
 | `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT) and the plot |
 | `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
-| `doc/` | the design review table and the notes on design failures |
+| `layout/` | the script that draws the core and the one that pictures it |
+| `doc/` | the design review table, the notes on design failures and the layout picture |
 
 | Port of nitcur_lpf | Direction | Use |
 |---|---|---|
