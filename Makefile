@@ -10,7 +10,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -25,7 +25,7 @@ response:
 
 # draw the core into build/layout/nitcur_core.gds
 layout:
-	$${PYTHON_EXE:-$(PYTHON)} layout/core.py build/layout/nitcur_core.gds
+	$(PYTHON) layout/core.py build/layout/nitcur_core.gds
 
 # picture the drawn core into doc/layout.png
 layout-picture: layout

@@ -16,26 +16,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "nitcur_core.sp")
 TOP = "nitcur_core"
 
-# Columns from left to right, each of blocks and their rows from bottom to
-# top. Each row is a kind and its items by instance name; a name without a
-# dot takes the block's prefix.
-# A device named k times is drawn as k equal pieces, so that matched groups
-# can interleave. "dummy" copies its neighbour's piece with every terminal on
-# the rail; "tap" is a substrate tie in an NMOS row and a well tie in a PMOS row.
+# Rows from bottom to top, each a kind and its items by instance name; a name
+# without a dot takes the prefix of its block. A device named k times is drawn
+# as k equal pieces, so that matched groups can interleave. "dummy" copies its
+# nearest device's piece with every terminal on the body net; "tap" is a
+# substrate tie in an NMOS row and a well tie in a PMOS row.
+OUTPUT_STAGE = [
+    ("nmos", "tap dummy a_sink cm_sink dummy tap a_follower_n cm_follower_n a_driver_n cm_driver_n tap"),
+    ("nmos", "tap dummy o4_n1 o4_n2 o4_ndiode o4_n3 o4_n4 dummy tap"
+             " dummy o1_n1 o1_ndiode o1_ndiode o1_n1 dummy tap"),
+    ("nmos", "tap o4_ndiode_cascode o4_n1_cascode o4_n2_cascode o4_n3_cascode o4_n4_cascode"
+             " o1_ndiode_cascode o1_n1_cascode tap"),
+    ("pmos", "tap dummy o4_p1 o4_p2 o4_pdiode o4_p3 o4_p4 dummy tap"
+             " dummy o1_p1 o1_pdiode o1_pdiode o1_p1 dummy tap"),
+    ("pmos", "tap o4_pdiode_cascode o4_p1_cascode o4_p2_cascode o4_p3_cascode o4_p4_cascode"
+             " o1_pdiode_cascode o1_p1_cascode tap"),
+    ("pmos", "tap a_source cm_source tap a_follower_p tap cm_follower_p tap a_driver_p cm_driver_p"),
+]
+
+# Columns from left to right, each of blocks from bottom to top
 PLACEMENT = [
     [
-        ("coa_a.out", [
-            ("nmos", "tap dummy a_sink cm_sink dummy tap a_follower_n cm_follower_n a_driver_n cm_driver_n tap"),
-            ("nmos", "tap dummy o4_n1 o4_n2 o4_ndiode o4_n3 o4_n4 dummy tap"
-                     " dummy o1_n1 o1_ndiode o1_ndiode o1_n1 dummy tap"),
-            ("nmos", "tap o4_ndiode_cascode o4_n1_cascode o4_n2_cascode o4_n3_cascode o4_n4_cascode"
-                     " o1_ndiode_cascode o1_n1_cascode tap"),
-            ("pmos", "tap dummy o4_p1 o4_p2 o4_pdiode o4_p3 o4_p4 dummy tap"
-                     " dummy o1_p1 o1_pdiode o1_pdiode o1_p1 dummy tap"),
-            ("pmos", "tap o4_pdiode_cascode o4_p1_cascode o4_p2_cascode o4_p3_cascode o4_p4_cascode"
-                     " o1_pdiode_cascode o1_p1_cascode tap"),
-            ("pmos", "tap a_source cm_source tap a_follower_p tap cm_follower_p tap a_driver_p cm_driver_p"),
-        ]),
+        ("coa_a.out", OUTPUT_STAGE),
     ],
     [
         ("coa_a.tr", [
@@ -93,18 +95,7 @@ PLACEMENT = [
         ]),
     ],
     [
-        ("coa_b.out", [
-            ("nmos", "tap dummy a_sink cm_sink dummy tap a_follower_n cm_follower_n a_driver_n cm_driver_n tap"),
-            ("nmos", "tap dummy o4_n1 o4_n2 o4_ndiode o4_n3 o4_n4 dummy tap"
-                     " dummy o1_n1 o1_ndiode o1_ndiode o1_n1 dummy tap"),
-            ("nmos", "tap o4_ndiode_cascode o4_n1_cascode o4_n2_cascode o4_n3_cascode o4_n4_cascode"
-                     " o1_ndiode_cascode o1_n1_cascode tap"),
-            ("pmos", "tap dummy o4_p1 o4_p2 o4_pdiode o4_p3 o4_p4 dummy tap"
-                     " dummy o1_p1 o1_pdiode o1_pdiode o1_p1 dummy tap"),
-            ("pmos", "tap o4_pdiode_cascode o4_p1_cascode o4_p2_cascode o4_p3_cascode o4_p4_cascode"
-                     " o1_pdiode_cascode o1_p1_cascode tap"),
-            ("pmos", "tap a_source cm_source tap a_follower_p tap cm_follower_p tap a_driver_p cm_driver_p"),
-        ]),
+        ("coa_b.out", OUTPUT_STAGE),
     ],
 ]
 
@@ -198,7 +189,7 @@ def flatten(subcircuits, name, nets, scope, path, devices):
         child = (path + "." if path else "") + instance[1:] if named else path
         if model in subcircuits:
             flatten(subcircuits, model, outer, values, child, devices)
-        elif model != "cparasitic":
+        else:
             devices[child] = dict(model=model, nets=outer, **values)
 
 
@@ -283,7 +274,9 @@ def mos_item(drawing, kind, name, device, pieces, nets):
     piece_fingers = max(fingers // pieces, 1)
     cell = drawing.pcell("nmosHV" if kind == "nmos" else "pmosHV", w=size(width / pieces),
                          l=size(length), ng=str(piece_fingers))
-    item = Item(kind, name, cell, nets[3] if kind == "pmos" else "vss")
+    if kind == "nmos" and nets[3] != "vss":
+        sys.exit(f"core: {name} has its body on {nets[3]}, but every NMOS sits in the substrate")
+    item = Item(kind, name, cell, nets[3])
     finger_width = width / pieces / piece_fingers * 1e6
     stripes = [box for box in drawing.shapes(cell, "Metal1") if box.height() > finger_width / 2]
     gates = drawing.shapes(cell, "GatPoly")
@@ -383,9 +376,8 @@ def build_row(drawing, devices, prefix, kind, text):
         if word == "tap":
             items[index] = tap_item(drawing, kind, neighbour.bulk, height)
         else:
-            rail = neighbour.bulk
             items[index] = mos_item(drawing, kind, "dummy", devices[neighbour.name],
-                                    pieces[neighbour.name], [rail] * 4)
+                                    pieces[neighbour.name], [neighbour.bulk] * 4)
     # bring each resistor's ends to its first and last piece
     if kind == "resistor":
         runs = {}

@@ -20,7 +20,7 @@ with f0 = 2.25 MHz and Q = 0.354 for the values above. The design follows "A sim
 
 ## Results
 
-Every figure below comes from the schematic: each block is simulated as transistors with junction areas and estimated wire loads, and no layout exists yet. The runs are the benches of `signoff/nitcur.toml`, one bench at one corner by `signoff sim`, with the design as committed. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
+Every figure below comes from the schematic of commit 45d3d20: each block is simulated as transistors with junction areas and estimated wire loads. The core is now drawn (Layout, below), its estimated wire loads are gone from the schematic, and these figures are not yet those of its extraction. The runs are the benches of `signoff/nitcur.toml`, one bench at one corner by `signoff sim`, with the design as committed. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -61,7 +61,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/nitcur.toml` is sig
 | nitcur:spec:offset_sigma | 1.77 uA against 1.0 uA |
 | nitcur:spec:model_corner | the model is not built |
 | model_bench, model_fault | the model bench and its planted fault come with the model |
-| core_layout, layout_fault, rule_measurements | the core is not drawn yet |
+| nitcur_core:spec:core_startup | the start-up bench is not written yet |
+| layout_fault, rule_measurements | the planted layout fault and the own rule measurements on the drawn core are not written yet |
 | extracted_core_in_benches | every row is judged on the schematic core |
 | crossings | the crossing runs have not been made |
 | input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
