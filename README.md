@@ -62,7 +62,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/nitcur.toml` is sig
 | nitcur:spec:model_corner | the model is not built |
 | model_bench, model_fault | the model bench and its planted fault come with the model |
 | nitcur_core:spec:core_startup | the start-up bench is not written yet |
-| layout_fault, rule_measurements | the planted layout fault and the own rule measurements on the drawn core are not written yet |
+| rule_measurements | the own measurements of the substrate-tie distance and the wide-line spacing on the drawn core are not written yet |
 | extracted_core_in_benches | every row is judged on the schematic core |
 | crossings | the crossing runs have not been made |
 | input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
@@ -70,7 +70,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/nitcur.toml` is sig
 | datasheet | the datasheet comes with the model |
 | gain_spread | the DC gain of the offset samples spreads by 2.8 % sigma |
 
-Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patch under `tests/faults/` that `signoff` applies to a copy: COA B with an o4 of three units must fail dc_gain_typ, and COA A with the compensation capacitor of COA B must fail loop_pm.
+Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patch under `tests/faults/` that `signoff` applies to a copy: COA B with an o4 of three units must fail dc_gain_typ, and COA A with the compensation capacitor of COA B must fail loop_pm. A third, in `signoff/nitcur_core.toml`, patches the layout script so that it joins the pieces of each resistor at the wrong ends, and LVS must fail.
 
 ## Layout
 
