@@ -120,3 +120,8 @@ Drawn core: PMOS rows tied only at their ends
 ---------------------------------------------
 
 LU.a (P+ in a well within 20 um of a well tie) failed in the long PMOS rows: COA A's mirror rows of twelve fingers and the output rows of fourteen had ties only at both ends. The ties now stand every four to six fingers, placed symmetrically so that each common-centroid group keeps its centre.
+
+Drawn core: trunks beside the columns
+-------------------------------------
+
+With each column's Metal3 trunks in a strip at its right side, every track ran from its devices to that strip: the trunks took 30 % of the width, the core measured 416 x 270 um, and the extraction gave 4.7 pF of wiring. The trunks now stand over the middle of their nets' terminals, each in the nearest slot that is free over its height, clear of the capacitors' via stacks. The core measures 315 x 270 um and the extraction gives 3.3 pF. A track whose trunk stood right above its one strap was then 0.4 um long and failed M2.d; every track is now at least 0.6 um long.

@@ -453,6 +453,46 @@ def place_row(drawing, kind, items, left, base):
     return terminals, x, top
 
 
+def stacks(built):
+    """Places of the capacitors' via stacks, whose middle pads a trunk must miss."""
+    return [item.origin.x + x for kind, items, nets in built if kind == "cap"
+            for item in items for bottom, top, x, y in item.vias]
+
+
+def place_trunks(placed, trunk_nets, leaving, left, right, avoid):
+    """Stand each net's Metal3 trunk over the middle of its terminals, in the first free slot."""
+    spans = {}
+    middles = {}
+    for terminals, tracks in placed:
+        for net, y in tracks.items():
+            if net in trunk_nets:
+                low, high = spans.get(net, (y, y))
+                spans[net] = (min(low, y), max(high, y))
+                middles.setdefault(net, []).extend(x for other, x, _ in terminals if other == net)
+    # a net that leaves the column runs up to the buses above it
+    for net in leaving:
+        if net in spans:
+            spans[net] = (spans[net][0], math.inf)
+    slots = [left + 1.0 + index * TRUNK_PITCH for index in range(int((right - left - 2.0) / TRUNK_PITCH) + 1)]
+    slots = [x for x in slots if all(abs(x - other) > 1.0 for other in avoid)]
+    taken = {x: [] for x in slots}
+    trunks = {}
+    # seat the longest trunks first
+    for net in sorted(trunk_nets, key=lambda net: (spans[net][0] - spans[net][1], net)):
+        low, high = spans[net]
+        middle = sorted(middles[net])[len(middles[net]) // 2]
+        for x in sorted(taken, key=lambda x: abs(x - middle)):
+            if all(high + 1.0 < other_low or other_high + 1.0 < low for other_low, other_high in taken[x]):
+                break
+        else:
+            # add a slot beside the column when every slot is taken
+            x = max(max(taken) if taken else right, right) + TRUNK_PITCH
+            taken[x] = []
+        taken[x].append((low, high))
+        trunks[net] = x
+    return trunks
+
+
 def draw(drawing, devices, ports):
     """Place every column, strap its rows to their tracks and join the tracks."""
     # build every row first, to know which nets leave a column
@@ -494,29 +534,29 @@ def draw(drawing, devices, ports):
             placed.append((terminals, tracks))
             base = channel + (len(order) - 1) * TRACK_PITCH + CHANNEL_CLEARANCE
         tops.append(base)
-        trunk_left = right + 1.5
-        trunks = {net: trunk_left + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
+        trunks = place_trunks(placed, trunk_nets, leaving, left, right, stacks(built))
         lengths = {}
         for terminals, tracks in placed:
             # strap each terminal up to its net's track
             for net, x, y in terminals:
                 drawing.box("Metal1", db.DBox(x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, tracks[net] + 0.1))
                 drawing.via("Metal1", "Metal2", x, tracks[net])
-            # run each track from its first strap to its trunk
+            # run each track from its first strap to its last, and to its trunk
             for net, y in tracks.items():
                 xs = [x for other, x, _ in terminals if other == net]
-                low, high = min(xs) - 0.2, max(xs) + 0.2
                 if net in trunks:
-                    high = trunks[net] + 0.2
+                    xs.append(trunks[net])
                     drawing.via("Metal2", "Metal3", trunks[net], y)
                     lengths.setdefault(net, []).append(y)
+                # keep a short track above Metal2's least area
+                low, high = min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4)
                 drawing.box("Metal2", db.DBox(low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2))
                 if net in ports and net not in labelled:
                     labelled.add(net)
                     drawing.label(net, low + 0.2, y)
         for net, x in trunks.items():
             reach.setdefault(net, []).append((x, lengths[net]))
-        left = trunk_left + len(trunks) * TRUNK_PITCH + COLUMN_GAP
+        left = max([right] + [x + TRUNK_WIDTH for x in trunks.values()]) + COLUMN_GAP
     # run each trunk to its bus above the columns
     bus_base = max(tops) + 2.0
     buses = {net: bus_base + index * BUS_PITCH for index, net in enumerate(leaving)}

@@ -32,5 +32,7 @@ while not layers.at_end():
 
 # write a small picture of the whole cell
 view.zoom_fit()
-view.save_image_with_options(picture, 1400, 760, 0, 0, 0, pya.DBox(), False)
+box = view.active_cellview().cell.dbbox()
+width = 1200
+view.save_image_with_options(picture, width, round(width * box.height() / box.width()), 0, 0, 0, pya.DBox(), False)
 print(f"picture: wrote {picture} ({os.path.getsize(picture) // 1024} kB)", flush=True)

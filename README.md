@@ -79,7 +79,7 @@ The core, nitcur_core (the bias block and both COAs with their compensation capa
     make layout
     signoff run signoff/nitcur_core.toml --only drc,lvs,pex
 
-Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk beside each column joins a net's tracks, and Metal4 buses above the columns join the trunks. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load.
+Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk over the middle of a net's terminals joins its tracks in a column, and Metal4 buses above the columns join the trunks of nets that leave a column. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load.
 
 ![Layout of the drawn core](doc/layout.png)
 
