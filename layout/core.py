@@ -493,9 +493,8 @@ def place_trunks(placed, trunk_nets, leaving, left, right, avoid):
     return trunks
 
 
-def draw(drawing, devices, ports):
-    """Place every column, strap its rows to their tracks and join the tracks."""
-    # build every row first, to know which nets leave a column
+def build_columns(drawing, devices):
+    """Every row's items and nets, column by column, before anything is placed."""
     columns = []
     for blocks in PLACEMENT:
         built = []
@@ -505,59 +504,78 @@ def draw(drawing, devices, ports):
                 nets = {net for item in items for net, _, _ in item.terminals}
                 built.append((kind, items, nets))
         columns.append((" and ".join(prefix for prefix, rows in blocks), built))
+    return columns
+
+
+def place_column(drawing, built, left):
+    """Place a column's rows with a channel of tracks above each; return them, its right edge and top."""
+    base = 0.0
+    right = left
+    placed = []
+    for kind, items, nets in built:
+        terminals, row_right, row_top = place_row(drawing, kind, items, left, base)
+        right = max(right, row_right)
+        channel = row_top + CHANNEL_CLEARANCE
+        order = sorted(nets, key=lambda net: (net not in ("vss", "vdd"), net))
+        tracks = {net: channel + index * TRACK_PITCH for index, net in enumerate(order)}
+        placed.append((terminals, tracks))
+        base = channel + (len(order) - 1) * TRACK_PITCH + CHANNEL_CLEARANCE
+    return placed, right, base
+
+
+def wire_column(drawing, placed, trunks, ports, labelled):
+    """Strap the terminals to their tracks and the tracks to their trunks; return each trunk's track heights."""
+    heights = {}
+    for terminals, tracks in placed:
+        # strap each terminal up to its net's track
+        for net, x, y in terminals:
+            drawing.box("Metal1", db.DBox(x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, tracks[net] + 0.1))
+            drawing.via("Metal1", "Metal2", x, tracks[net])
+        # run each track from its first strap to its last, and to its trunk
+        for net, y in tracks.items():
+            xs = [x for other, x, _ in terminals if other == net]
+            if net in trunks:
+                xs.append(trunks[net])
+                drawing.via("Metal2", "Metal3", trunks[net], y)
+                heights.setdefault(net, []).append(y)
+            # keep a short track above Metal2's least area
+            low, high = min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4)
+            drawing.box("Metal2", db.DBox(low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2))
+            if net in ports and net not in labelled:
+                labelled.add(net)
+                drawing.label(net, low + 0.2, y)
+    return heights
+
+
+def draw(drawing, devices, ports):
+    """Place every column, wire it, and join the columns by buses above them."""
+    columns = build_columns(drawing, devices)
+    # find the nets that leave a column
     found = {}
-    for prefix, built in columns:
+    for name, built in columns:
         for kind, items, nets in built:
             for net in nets:
-                found.setdefault(net, set()).add(prefix)
-    leaving = sorted(net for net, prefixes in found.items() if len(prefixes) > 1)
+                found.setdefault(net, set()).add(name)
+    leaving = sorted(net for net, names in found.items() if len(names) > 1)
     reach = {}
     labelled = set()
     left = 0.0
     tops = []
-    for prefix, built in columns:
-        print(f"core: placing {prefix} in {len(built)} rows", flush=True)
-        counts = {}
+    for name, built in columns:
+        print(f"core: placing {name} in {len(built)} rows", flush=True)
+        rows_of = {}
         for kind, items, nets in built:
             for net in nets:
-                counts[net] = counts.get(net, 0) + 1
-        trunk_nets = sorted(net for net in counts if counts[net] > 1 or net in leaving)
-        base = 0.0
-        right = left
-        placed = []
-        for kind, items, nets in built:
-            terminals, row_right, row_top = place_row(drawing, kind, items, left, base)
-            right = max(right, row_right)
-            channel = row_top + CHANNEL_CLEARANCE
-            order = sorted(nets, key=lambda net: (net not in ("vss", "vdd"), net))
-            tracks = {net: channel + index * TRACK_PITCH for index, net in enumerate(order)}
-            placed.append((terminals, tracks))
-            base = channel + (len(order) - 1) * TRACK_PITCH + CHANNEL_CLEARANCE
-        tops.append(base)
+                rows_of[net] = rows_of.get(net, 0) + 1
+        trunk_nets = sorted(net for net in rows_of if rows_of[net] > 1 or net in leaving)
+        placed, right, top = place_column(drawing, built, left)
+        tops.append(top)
         trunks = place_trunks(placed, trunk_nets, leaving, left, right, stacks(built))
-        lengths = {}
-        for terminals, tracks in placed:
-            # strap each terminal up to its net's track
-            for net, x, y in terminals:
-                drawing.box("Metal1", db.DBox(x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, tracks[net] + 0.1))
-                drawing.via("Metal1", "Metal2", x, tracks[net])
-            # run each track from its first strap to its last, and to its trunk
-            for net, y in tracks.items():
-                xs = [x for other, x, _ in terminals if other == net]
-                if net in trunks:
-                    xs.append(trunks[net])
-                    drawing.via("Metal2", "Metal3", trunks[net], y)
-                    lengths.setdefault(net, []).append(y)
-                # keep a short track above Metal2's least area
-                low, high = min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4)
-                drawing.box("Metal2", db.DBox(low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2))
-                if net in ports and net not in labelled:
-                    labelled.add(net)
-                    drawing.label(net, low + 0.2, y)
+        heights = wire_column(drawing, placed, trunks, ports, labelled)
         for net, x in trunks.items():
-            reach.setdefault(net, []).append((x, lengths[net]))
+            reach.setdefault(net, []).append((x, heights[net]))
         left = max([right] + [x + TRUNK_WIDTH for x in trunks.values()]) + COLUMN_GAP
-    # run each trunk to its bus above the columns
+    # run each trunk to its top track or to its bus above the columns
     bus_base = max(tops) + 2.0
     buses = {net: bus_base + index * BUS_PITCH for index, net in enumerate(leaving)}
     for net, trunks in reach.items():
