@@ -125,7 +125,7 @@ PORT_TEXT = (10, 25)
 GRID = 0.005
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
     "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0),
 }

@@ -81,6 +81,17 @@ The core, nitcur_core (the bias block and both COAs with their compensation capa
 
 Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk over the middle of a net's terminals joins its tracks in a column, and Metal4 buses above the columns join the trunks of nets that leave a column. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load.
 
+With today's devices `signoff run signoff/nitcur_core.toml --only drc,lvs,pex` gives:
+
+| Check | Result |
+|---|---|
+| size | 314.6 x 270.3 um (lvs figure nitcur_core.area_um2 = 85,022 um2) |
+| drc | no violation in the kit's deck, on one thread |
+| lvs | 143 devices and 10 ports match, in the port order of the configuration |
+| pex | 3,313 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
+
+A row that grows wider may need more ties in its placement table: DRC's LU.a and LU.b show where.
+
 ![Layout of the drawn core](doc/layout.png)
 
 The picture is a generated file, written from the built GDS by `make layout-picture`.
