@@ -74,7 +74,7 @@ Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patc
 
 ## Layout
 
-The core, nitcur_core (the bias block and both COAs with their compensation capacitors), is drawn by `layout/core.py` with the kit's PCells and straight wires. The script reads every device's w, l and fingers from the schematic in `circuits/`, so a resized device needs no change to it; a device added to the schematic must be named in its placement table, and the script stops and lists any device that is not. You build the GDS into `build/layout/` and check it with:
+The core, nitcur_core (the bias block and both COAs with their compensation capacitors), is drawn by `layout/core.py` with the kit's PCells and straight wires. The script reads every device's w, l and fingers from the schematic in `circuits/`, so a resized device needs no change to it, unless its fingers no longer divide among the pieces that its placement table names (the script stops and says so). A device added to the schematic must be named in the placement table, and the script stops and lists any device that is not. You build the GDS into `build/layout/` and check it with:
 
     make layout
     signoff run signoff/nitcur_core.toml --only drc,lvs,pex
