@@ -2,10 +2,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff response layout layout-picture
+.PHONY: test unit rules signoff response layout layout-picture
 
-# run the unit tests, then sign-off on every configuration
-test: unit signoff
+# run the unit tests, measure the drawn core, then sign-off on every configuration
+test: unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
@@ -26,6 +26,10 @@ response:
 # draw the core into build/layout/nitcur_core.gds
 layout:
 	$(PYTHON) layout/core.py build/layout/nitcur_core.gds
+
+# measure the substrate-tie distance and the wide-line spaces of the drawn core
+rules: layout
+	$(PYTHON) -m nitcur.rules build/layout/nitcur_core.gds
 
 # picture the drawn core into doc/layout.png
 layout-picture: layout

@@ -125,3 +125,8 @@ Drawn core: trunks beside the columns
 -------------------------------------
 
 With each column's Metal3 trunks in a strip at its right side, every track ran from its devices to that strip: the trunks took 30 % of the width, the core measured 416 x 270 um, and the extraction gave 4.7 pF of wiring. The trunks now stand over the middle of their nets' terminals, each in the nearest slot that is free over its height, clear of the capacitors' via stacks. The core measures 315 x 270 um and the extraction gives 3.3 pF. A track whose trunk stood right above its one strap was then 0.4 um long and failed M2.d; every track is now at least 0.6 um long.
+
+Drawn core: N+ beyond 20 um of a tie
+------------------------------------
+
+The kit's deck passed LU.b, but the project's own measurement gave 23.6 um from the middle of COA B's input sinks to the nearest substrate tie, and 20.3 um in COA A's return mirror. The deck passes an N+ area when any part of it lies within 20 um of a tie, while the measurement takes every point; both rows had five 6 um-long devices between two ties. A tie now stands after every second to fourth device there, symmetrically in each group, and the measurement gives 17.6 um.

@@ -46,9 +46,9 @@ PLACEMENT = [
                      " bias.replica_sink inn_sink inp_sink inp_sink tap inn_sink inn_sink inp_sink dummy tap"),
             ("nmos", "tap dummy inp_gate inn_gate inn_gate inp_gate inp_gate inn_gate bias.replica_gate tap"
                      " bias.replica_gate inn_gate inp_gate inp_gate inn_gate inn_gate inp_gate dummy tap"),
-            ("nmos", "tap dummy inn_return_diode inn_return_output inn_return_output inn_return_diode tap"
-                     " inn_return_diode inn_return_output inn_return_output inn_return_diode tap"
-                     " inn_return_diode inn_return_output inn_return_output inn_return_diode dummy tap"),
+            ("nmos", "tap dummy inn_return_diode inn_return_output tap inn_return_output inn_return_diode"
+                     " inn_return_diode inn_return_output tap inn_return_output inn_return_diode"
+                     " inn_return_diode inn_return_output tap inn_return_output inn_return_diode dummy tap"),
             ("nmos", "tap dummy inn_return_diode_cascode inn_return_output_cascode inn_return_output_cascode"
                      " inn_return_diode_cascode inn_return_diode_cascode inn_return_output_cascode"
                      " inn_return_output_cascode inn_return_diode_cascode inn_return_diode_cascode"
@@ -72,7 +72,7 @@ PLACEMENT = [
     [
         ("coa_b.tr", [
             ("cap", "ca"),
-            ("nmos", "tap dummy inp_sink inn_sink inn_sink inp_sink dummy tap"
+            ("nmos", "tap dummy inp_sink inn_sink tap inn_sink inp_sink dummy tap"
                      " dummy inp_gate inn_gate dummy tap"),
             ("nmos", "tap dummy inn_return_diode inn_return_output inn_return_output inn_return_diode dummy tap"
                      " inn_return_diode_cascode inn_return_output_cascode tap"),

@@ -62,7 +62,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/nitcur.toml` is sig
 | nitcur:spec:model_corner | the model is not built |
 | model_bench, model_fault | the model bench and its planted fault come with the model |
 | nitcur_core:spec:core_startup | the start-up bench is not written yet |
-| rule_measurements | the own measurements of the substrate-tie distance and the wide-line spacing on the drawn core are not written yet |
 | extracted_core_in_benches | every row is judged on the schematic core |
 | crossings | the crossing runs have not been made |
 | input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
@@ -85,12 +84,22 @@ With today's devices `signoff run signoff/nitcur_core.toml --only drc,lvs,pex` g
 
 | Check | Result |
 |---|---|
-| size | 314.6 x 270.3 um (lvs figure nitcur_core.area_um2 = 85,022 um2) |
+| size | 317.1 x 270.3 um (lvs figure nitcur_core.area_um2 = 85,687 um2) |
 | drc | no violation in the kit's deck, on one thread |
 | lvs | 143 devices and 10 ports match, in the port order of the configuration |
-| pex | 3,313 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
+| pex | 3,321 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
 
-A row that grows wider may need more ties in its placement table: DRC's LU.a and LU.b show where.
+Two kit rules are also measured by the project's own script, `make rules` (`python3 -m nitcur.rules build/layout/nitcur_core.gds`), which `make test` runs:
+
+| Rule | Figure | Limit |
+|---|---|---|
+| LU.b, largest distance from any point of N+ outside a well to a substrate tie | 17.62 um | 20 um or less |
+| least space beside Metal1 wider than 0.3 um, over a run above 1 um | 1.450 um | 0.22 um or more |
+| least space beside Metal2 to Metal5 wider than 0.39 um, over a run above 1 um | 0.500 um (Metal3), 0.600 um (Metal4), 2.000 um (Metal5); no such Metal2 | 0.24 um or more |
+| least space where width and run both pass 10 um | 2.000 um (Metal5) | 0.6 um or more |
+| least space beside TopMetal2 wider than 5 um, over a run above 50 um | no TopMetal2 | 5 um or more |
+
+The kit's deck passes an N+ area when any part of it lies within 20 um of a tie, so the project's figure, taken from every point, is the stricter. A row that grows wider may need more ties in its placement table: this figure and DRC's LU.a show where.
 
 ![Layout of the drawn core](doc/layout.png)
 
@@ -102,8 +111,8 @@ The picture is a generated file, written from the built GDS by `make layout-pict
 |---|---|
 | `circuits/` | one block a file: nitcur_bias, nitcur_tr, nitcur_out, nitcur_coa (with the sizings nitcur_coa_a and nitcur_coa_b), nitcur_core, nitcur_openloop, nitcur_lpf |
 | `benches/` | ngspice decks: ac, drift, loop, offset, hd3, supply, and the shared source, load and reference in `fixture.sp` |
-| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT) and the plot |
-| `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT), the plot, and the kit rules measured on the drawn core |
+| `tests/` | unit tests of the measurements and of the rule measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `layout/` | the script that draws the core and the one that pictures it |
 | `doc/` | the design review table, the notes on design failures and the layout picture |
