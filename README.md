@@ -46,7 +46,7 @@ The main job prints the filter's response at tt and plots it into `doc/response.
 
     make response
 
-The test command, which `.ci/run` calls after installing what it needs, runs the unit tests of the measurements and then `signoff run` on every configuration in `signoff/`:
+The test command, which `.ci/run` calls after installing what it needs, runs the unit tests, draws the core and measures its two kit rules, and then runs `signoff run` on every configuration in `signoff/`:
 
     make test
 
