@@ -19,8 +19,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# hide the kit's marker layers, which would cover the drawing
-# TEXT, Substrate, HeatTrans, HeatRes, EXTBlock, PolyRes
+# hide the kit's markers (TEXT, Substrate, HeatTrans, HeatRes, EXTBlock, PolyRes), which cover the drawing
 hidden = {63, 40, 51, 52, 111, 128}
 layers = view.begin_layers()
 while not layers.at_end():
