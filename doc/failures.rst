@@ -130,3 +130,8 @@ Drawn core: N+ beyond 20 um of a tie
 ------------------------------------
 
 The kit's deck passed LU.b, but the project's own measurement gave 23.6 um from the middle of COA B's input sinks to the nearest substrate tie, and 20.3 um in COA A's return mirror. The deck passes an N+ area when any part of it lies within 20 um of a tie, while the measurement takes every point; both rows had five 6 um-long devices between two ties. A tie now stands after every second to fourth device there, symmetrically in each group, and the measurement gives 17.6 um.
+
+Drawn core: operating point of the extracted core at slow_cold
+--------------------------------------------------------------
+
+With the extracted core in place of the schematic blocks (a local copy of ``signoff/nitcur.toml`` whose library listed nitcur_core with its layout, not committed), the loop bench at slow_cold stopped with "Transient op failed, timestep too small" at the operating point of its second AC run, after gmin and source stepping had failed; its first AC run had reached the operating point by the transient fallback. The extraction of the first placement gave 68.4 degrees there, and the schematic without wire loads gives 72.2 degrees through the same fallback. The cause is the operating point at slow_cold, which rests on ngspice's transient fallback (open item operating_point), not a wiring fault: LVS matches, and the same extraction gives every other figure tried. It is not fixed here.
