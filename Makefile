@@ -2,15 +2,15 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit signoff response crossings
+.PHONY: test unit rules signoff response layout layout-picture crossings
 
-# run the unit tests, then sign-off on every configuration
-test: unit signoff
+# run the unit tests, measure the drawn core, then sign-off on every configuration
+test: unit rules signoff
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -22,6 +22,18 @@ signoff:
 response:
 	signoff sim signoff/nitcur.toml ac --corner tt
 	$(PYTHON) -m nitcur.plot response build/signoff/nitcur.sim.ac/spec/ac/tt/ac.txt doc/response.png
+
+# draw the core into build/layout/nitcur_core.gds
+layout:
+	$(PYTHON) layout/core.py build/layout/nitcur_core.gds
+
+# measure the substrate-tie distance and the wide-line spaces of the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/nitcur_core.gds
+
+# picture the drawn core into doc/layout.png
+layout-picture: layout
+	klayout -zz -rd source=build/layout/nitcur_core.gds -rd picture=doc/layout.png -r layout/picture.py
 
 # run the shortest benches once at every crossing, outside CI, and write their table
 crossings:

@@ -192,3 +192,38 @@ Start-up with the reference
 The supply bench ramped vdd while the bench reference sat on a fixed 3.3 V, and the load returned to a fixed vdd/2: at vdd = 0.4 V, iref was driven toward 3.3 V and the load pushed current into the unpowered output. Both now follow vdd: the reference source's own supply is a copy of vdd, and the load's level is half of it. The start-up bench ramps vdd and the reference from 0 V over 1 ms, then steps the input by 20 uA: the DC gain of the step is 0.99916 at tt, 0.99908 at slow_cold and 0.99899 at fast_hot.
 
 A 1 ms ramp at tt was reported to stop with "timestep too small" near vdd = 1.2 V. It did not stop in these runs: the first cut's supply bench with a 1 ms ramp (20 ns step, fixed reference) and the start-up bench with the old and the new fixture all ran through at tt. The cause was not found, and no fix is claimed for it.
+
+Drawn core: off-grid shapes
+---------------------------
+
+The first DRC run of the drawn core found 70,000 shapes off the 5 nm grid. The compensation capacitors take their side from the square root of their capacitance (54.77 um for COA A), and the script placed the tab and the rows above such a capacitor at that side, so every cell above it sat off the grid. The script now snaps every size it hands to the kit's cells and every coordinate it draws to 5 nm.
+
+Drawn core: well and thick oxide at a row's end tie
+---------------------------------------------------
+
+NW.e1 (NWell 0.62 um around a tie inside thick oxide) and TGO.a (thick oxide 0.27 um beyond Activ) failed at every row that ends in a tie. The well of a group and the row's thick-oxide shape ran from box edge to box edge, and a tie's box reaches only 0.24 um (ntap1) or 0.03 um (ptap1) beyond its Activ. The well now reaches 0.4 um beyond the boxes of its group, and the thick oxide 0.8 um beyond the row.
+
+Drawn core: lone via pads
+-------------------------
+
+M2.d, M3.d and M4.d (least area 0.144 um2) failed at the eight stacks that lift the capacitor plates to Metal1: the kit's via_stack leaves 0.29 x 0.20 um pads on the middle metals. Each such stack now gets a 0.4 um square on Metal2 to Metal4.
+
+Drawn core: PMOS rows tied only at their ends
+---------------------------------------------
+
+LU.a (P+ in a well within 20 um of a well tie) failed in the long PMOS rows: COA A's mirror rows of twelve fingers and the output rows of fourteen had ties only at both ends. The ties now stand every four to six fingers, placed symmetrically so that each common-centroid group keeps its centre.
+
+Drawn core: trunks beside the columns
+-------------------------------------
+
+With each column's Metal3 trunks in a strip at its right side, every track ran from its devices to that strip: the trunks took 30 % of the width, the core measured 416 x 270 um, and the extraction gave 4.7 pF of wiring. The trunks now stand over the middle of their nets' terminals, each in the nearest slot that is free over its height, clear of the capacitors' via stacks. The core measures 315 x 270 um and the extraction gives 3.3 pF. A track whose trunk stood right above its one strap was then 0.4 um long and failed M2.d; every track is now at least 0.6 um long.
+
+Drawn core: N+ beyond 20 um of a tie
+------------------------------------
+
+The kit's deck passed LU.b, but the project's own measurement gave 23.6 um from the middle of COA B's input sinks to the nearest substrate tie, and 20.3 um in COA A's return mirror. The deck passes an N+ area when any part of it lies within 20 um of a tie, while the measurement takes every point; both rows had five 6 um-long devices between two ties. A tie now stands after every second to fourth device there, symmetrically in each group, and the measurement gives 17.6 um.
+
+Drawn core: operating point of the extracted core at slow_cold
+--------------------------------------------------------------
+
+With the extracted core in place of the schematic blocks (a local copy of ``signoff/nitcur.toml`` whose library listed nitcur_core with its layout, not committed), the loop bench at slow_cold stopped with "Transient op failed, timestep too small" at the operating point of its second AC run, after gmin and source stepping had failed; its first AC run had reached the operating point by the transient fallback. The extraction of the first placement gave 68.4 degrees there, and the schematic without wire loads gives 72.2 degrees through the same fallback. The cause is the operating point at slow_cold, which rests on ngspice's transient fallback (open item operating_point), not a wiring fault: LVS matches, and the same extraction gives every other figure tried. It is not fixed here.

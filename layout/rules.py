@@ -156,17 +156,24 @@ def tie_distance(layout, n_plus, ties):
 def wide_line_space(layout, metal, rule):
     """Return the least space in um beside a line wider than rule.width over a run above rule.run.
 
-    Returns None when no such pair lies within SEARCH_WINDOW times the rule's space.
+    Each wide part is measured against every other shape of the layer, other
+    wide parts included. Returns None when no such pair lies within
+    SEARCH_WINDOW times the rule's space.
     """
     half_width = in_units(layout, rule.width / 2)
     wide = metal.sized(-half_width).sized(half_width)
-    if wide.is_empty():
-        return None
     window = in_units(layout, SEARCH_WINDOW * rule.space)
-    pairs = metal.separation_check(
-        wide, window, False, db.Region.Euclidian, None,
-        in_units(layout, rule.run) + 1, None)
-    distances = [pair.distance() for pair in pairs.each()]
+    run = in_units(layout, rule.run) + 1
+
+    # A check of metal against wide finds nothing between two wide lines, because
+    # each of them lies in both layers; so take one wide part at a time.
+    distances = []
+    for polygon in wide.each():
+        part = db.Region(polygon)
+        others = metal.interacting(part.sized(window)) - part
+        pairs = part.separation_check(
+            others, window, False, db.Region.Euclidian, None, run, None)
+        distances += [pair.distance() for pair in pairs.each() if pair.distance() > 0]
     return in_um(layout, min(distances)) if distances else None
 
 

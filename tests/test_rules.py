@@ -188,3 +188,21 @@ def test_command_fails_on_a_missing_cell(tmp_path, capsys):
     path = write_layout(tmp_path / "near.gds", tie(0, 0, 1, 1) + n_plus(10, 0, 19, 1))
     assert rules.main([path, "--cell", "nitcur_core"]) == 1
     assert "no cell 'nitcur_core'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("space, inside", [(0.23, False), (0.5, True)])
+def test_space_between_two_wide_lines(tmp_path, space, inside):
+    metal3 = (30, 0)
+    path = write_layout(tmp_path / "m3.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
+                        + neighbours(metal3, 0.5, space, narrow=0.5))
+    value = figure(path, "metal3_wide_space_um")
+    assert value == pytest.approx(space, abs=1e-3)
+    assert (value >= 0.24) == inside
+
+
+def test_narrow_stub_on_a_wide_line_is_no_space(tmp_path):
+    # a strap leaving a wide line touches it and is part of the same metal
+    boxes = [(METAL2, 0, 0, 5, 0.5), (METAL2, 2, 0.5, 2.2, 3)]
+    path = write_layout(tmp_path / "stub.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
+                        + boxes)
+    assert figure(path, "metal2_wide_space_um") is None

@@ -20,7 +20,7 @@ with f0 = 2.25 MHz and Q = 0.354 for the values above. The design follows "A sim
 
 ## Results
 
-Every figure below comes from the schematic: each block is simulated as transistors with junction areas and estimated wire loads, and no layout exists yet. The runs are the benches of `signoff/nitcur.toml`, one bench at one corner by `signoff sim`, with the design as committed. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
+Every figure below comes from the schematic of commit 45d3d20: each block is simulated as transistors with junction areas and estimated wire loads. The core is now drawn (Layout, below), its estimated wire loads are gone from the schematic, and these figures are not yet those of its extraction. The runs are the benches of `signoff/nitcur.toml`, one bench at one corner by `signoff sim`, with the design as committed. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The main job prints the filter's response at tt and plots it into `doc/response.
 
     make response
 
-The test command, which `.ci/run` calls after installing what it needs, runs the unit tests of the measurements and then `signoff run` on every configuration in `signoff/`:
+The test command, which `.ci/run` calls after installing what it needs, runs the unit tests, draws the core and measures its two kit rules, and then runs `signoff run` on every configuration in `signoff/`:
 
     make test
 
@@ -61,7 +61,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/nitcur.toml` is sig
 | nitcur:spec:offset_sigma | 1.77 uA against 1.0 uA |
 | nitcur:spec:model_corner | the model is not built |
 | model_bench, model_fault | the model bench and its planted fault come with the model |
-| core_layout, layout_fault, rule_measurements | the core is not drawn yet |
+| nitcur_core:spec:core_startup | the start-up bench is not written yet |
 | extracted_core_in_benches | every row is judged on the schematic core |
 | crossings | the crossing runs have not been made |
 | input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
@@ -69,7 +69,41 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/nitcur.toml` is sig
 | datasheet | the datasheet comes with the model |
 | gain_spread | the DC gain of the offset samples spreads by 2.8 % sigma |
 
-Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patch under `tests/faults/` that `signoff` applies to a copy: COA B with an o4 of three units must fail dc_gain_typ, and COA A with the compensation capacitor of COA B must fail loop_pm.
+Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patch under `tests/faults/` that `signoff` applies to a copy: COA B with an o4 of three units must fail dc_gain_typ, and COA A with the compensation capacitor of COA B must fail loop_pm. A third, in `signoff/nitcur_core.toml`, patches the layout script so that it joins the pieces of each resistor at the wrong ends, and LVS must fail.
+
+## Layout
+
+The core, nitcur_core (the bias block and both COAs with their compensation capacitors), is drawn by `layout/core.py` with the kit's PCells and straight wires. The script reads every device's w, l and fingers from the schematic in `circuits/`, so a resized device needs no change to it, unless its fingers no longer divide among the pieces that its placement table names (the script stops and says so). A device added to the schematic must be named in the placement table, and the script stops and lists any device that is not. You build the GDS into `build/layout/` and check it with:
+
+    make layout
+    signoff run signoff/nitcur_core.toml --only drc,lvs,pex
+
+Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk over the middle of a net's terminals joins its tracks in a column, and Metal4 buses above the columns join the trunks of nets that leave a column. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load.
+
+With today's devices `signoff run signoff/nitcur_core.toml --only drc,lvs,pex` gives:
+
+| Check | Result |
+|---|---|
+| size | 317.1 x 270.3 um (lvs figure nitcur_core.area_um2 = 85,687 um2) |
+| drc | no violation in the kit's deck, on one thread |
+| lvs | 143 devices and 10 ports match, in the port order of the configuration |
+| pex | 3,321 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
+
+Two kit rules are also measured by the project's own script, `make rules` (`python3 -m nitcur.rules build/layout/nitcur_core.gds`), which `make test` runs:
+
+| Rule | Figure | Limit |
+|---|---|---|
+| LU.b, largest distance from any point of N+ outside a well to a substrate tie | 17.62 um | 20 um or less |
+| least space beside Metal1 wider than 0.3 um, over a run above 1 um | 1.450 um | 0.22 um or more |
+| least space beside Metal2 to Metal5 wider than 0.39 um, over a run above 1 um | 0.500 um (Metal3), 0.600 um (Metal4), 2.000 um (Metal5); no such Metal2 | 0.24 um or more |
+| least space where width and run both pass 10 um | 2.000 um (Metal5) | 0.6 um or more |
+| least space beside TopMetal2 wider than 5 um, over a run above 50 um | no TopMetal2 | 5 um or more |
+
+The kit's deck passes an N+ area when any part of it lies within 20 um of a tie, so the project's figure, taken from every point, is the stricter. A row that grows wider may need more ties in its placement table: this figure and DRC's LU.a show where.
+
+![Layout of the drawn core](doc/layout.png)
+
+The picture is a generated file, written from the built GDS by `make layout-picture`.
 
 ## Files
 
@@ -77,10 +111,11 @@ Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patc
 |---|---|
 | `circuits/` | one block a file: nitcur_bias, nitcur_tr, nitcur_out, nitcur_coa (with the sizings nitcur_coa_a and nitcur_coa_b), nitcur_core, nitcur_openloop, nitcur_lpf |
 | `benches/` | ngspice decks: ac, drift, loop, offset, hd3, supply, and the shared source, load and reference in `fixture.sp` |
-| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT) and the plot |
-| `tests/` | unit tests of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT), the plot, and the kit rules measured on the drawn core |
+| `tests/` | unit tests of the measurements and of the rule measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
-| `doc/` | the design review table and the notes on design failures |
+| `layout/` | the script that draws the core and the one that pictures it |
+| `doc/` | the design review table, the notes on design failures and the layout picture |
 
 | Port of nitcur_lpf | Direction | Use |
 |---|---|---|
