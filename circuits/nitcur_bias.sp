@@ -23,18 +23,17 @@ Xvbp_cascode vbp vbpc vbp_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p 
 * make vbpc from a cascode replica
 Xvbpc_sink vbpc_tail vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 10 uA
 Xvbpc_sink_cascode vbpc vcm vbpc_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
-* 39 kOhm at 10 uA centres the PMOS mirror drains between the transresistance mirrors'
-* vdsat plus 0.1 V and the room that the output stage's diode cascodes need; at fast_hot
-* that window is negative, and the drop splits the shortfall between the two
-Xvbpc_resistor vdd vbpc_source vss rppd w=1u l=150u
+* 44 kOhm at 10 uA centres the PMOS mirror drains between the transresistance mirrors'
+* vdsat plus 0.1 V and the room that the output stage's diode cascodes need
+Xvbpc_resistor vdd vbpc_source vss rppd w=1u l=170u
 Xvbpc_diode vbpc vbpc vbpc_source vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ replica of the unit cascode, same body bias
 
 * make vbnc from a cascode replica
 Xvbnc_source vbnc_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, 10 uA
 Xvbnc_cascode vbnc vbpc vbnc_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ two units, for the unit's headroom
-Xvbnc_diode vbnc vbnc vbnc_source vss sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ replica of the unit cascode, same body bias
-* 35 kOhm at 10 uA centres the NMOS mirror drains in the same window
-Xvbnc_resistor vbnc_source vss vss rppd w=1u l=135.6u
+Xvbnc_diode vbnc vbnc vbnc_source vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ replica of the unit cascodes at their 0.5 uA/um, same body bias
+* 39.5 kOhm at 10 uA centres the NMOS mirror drains in the same window
+Xvbnc_resistor vbnc_source vss vss rppd w=1u l=152.5u
 
 * start cascodes from zero
 * With vbnc at 0 V every NMOS cascode on it is off and the bench current lifts vbn; this device then pulls vbnc up. At rest vbn is 0.5 V below vbnc and it is off.

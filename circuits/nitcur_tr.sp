@@ -32,9 +32,11 @@ Xinn_mirror_output_cascode inn_turn vbpc inn_output_source vdd sg13_hv_pmos w={u
 
 * sink inn path from a
 * unit density 4 squares a unit; length sets the second gate pole of the inn path
-Xinn_return_diode_cascode inn_turn vbnc inn_return_diode_source vss sg13_hv_nmos w={units*8u} l=1u ng={units} as={units*8u*0.34u} ad={units*8u*0.34u} ps={2*units*(8u+0.34u)} pd={2*units*(8u+0.34u)} $ unit cascodes, wide-swing
+* The cascodes run at the output stage's cascode density (0.5 uA/um), so that one vbnc
+* leaves 100 mV to both these mirror bottoms and the output stage's diode cascodes.
+Xinn_return_diode_cascode inn_turn vbnc inn_return_diode_source vss sg13_hv_nmos w={units*24u} l=1u ng={units} as={units*24u*0.34u} ad={units*24u*0.34u} ps={2*units*(24u+0.34u)} pd={2*units*(24u+0.34u)} $ 24u a unit, wide-swing
 Xinn_return_diode inn_return_diode_source inn_turn vss vss sg13_hv_nmos w={units*4*nmos_length_inn} l={nmos_length_inn} ng={units} as={units*4*nmos_length_inn*0.34u} ad={units*4*nmos_length_inn*0.34u} ps={2*units*(4*nmos_length_inn+0.34u)} pd={2*units*(4*nmos_length_inn+0.34u)}
-Xinn_return_output_cascode a vbnc inn_return_output_source vss sg13_hv_nmos w={units*8u} l=1u ng={units} as={units*8u*0.34u} ad={units*8u*0.34u} ps={2*units*(8u+0.34u)} pd={2*units*(8u+0.34u)} $ sets RA with the PMOS side
+Xinn_return_output_cascode a vbnc inn_return_output_source vss sg13_hv_nmos w={units*24u} l=1u ng={units} as={units*24u*0.34u} ad={units*24u*0.34u} ps={2*units*(24u+0.34u)} pd={2*units*(24u+0.34u)} $ sets RA with the PMOS side
 Xinn_return_output inn_return_output_source inn_turn vss vss sg13_hv_nmos w={units*4*nmos_length_inn} l={nmos_length_inn} ng={units} as={units*4*nmos_length_inn*0.34u} ad={units*4*nmos_length_inn*0.34u} ps={2*units*(4*nmos_length_inn+0.34u)} pd={2*units*(4*nmos_length_inn+0.34u)}
 
 * compensate node a

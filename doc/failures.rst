@@ -227,3 +227,41 @@ Drawn core: operating point of the extracted core at slow_cold
 --------------------------------------------------------------
 
 With the extracted core in place of the schematic blocks (a local copy of ``signoff/nitcur.toml`` whose library listed nitcur_core with its layout, not committed), the loop bench at slow_cold stopped with "Transient op failed, timestep too small" at the operating point of its second AC run, after gmin and source stepping had failed; its first AC run had reached the operating point by the transient fallback. The extraction of the first placement gave 68.4 degrees there, and the schematic without wire loads gives 72.2 degrees through the same fallback. The cause is the operating point at slow_cold, which rests on ngspice's transient fallback (open item operating_point), not a wiring fault: LVS matches, and the same extraction gives every other figure tried. It is not fixed here.
+
+Headroom at fast_hot, mended
+----------------------------
+
+The transresistance stage's NMOS cascodes (inn_return_diode_cascode and inn_return_output_cascode) now run at the output stage's cascode density, about 0.5 uA/um at tt: 24 um a unit instead of 8 um. At the same vbnc their gate-source voltage is about 75 mV lower at fast_hot (schematic), and the return mirrors below them get that much more room, so one vbnc now leaves 100 mV both to those mirrors and to the output stage's NMOS diode cascodes. The bias block's vbnc replica moved to the same density (20 um at 10 uA instead of 8 um), and vbnc's resistor went from 35 to 39.5 kOhm to centre the NMOS window. The PMOS side needed no new size: at fast_hot it had 66 mV to spare at rest (81 mV at the transresistance mirrors, 185 mV at the output stage's PMOS diode cascodes, schematic), so vbpc's resistor went from 39 to 44 kOhm, which moves the PMOS mirror drains about 50 mV further from vdd. The ports and the topology are unchanged.
+
+Figures are from the core extracted in each run: ``make layout``, then ``signoff sim signoff/nitcur.toml BENCH --corner C -j 2``. Headroom is the least vds - vdsat and its device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Headroom, tt
+     - Headroom, slow_cold
+     - Headroom, fast_hot
+     - pm, fast_hot
+     - hd3, slow_cold
+     - Result
+   * - Starting point (Headroom at fast_hot)
+     - 114.3 mV, COA A's inn_return_diode
+     - 164.7 mV, COA A's inn_return_diode
+     - 61.8 mV, COA A's inn_return_diode
+     - 57.2 deg
+     - -55.7 dBc
+     - missed at fast_hot
+   * - Transresistance NMOS cascodes 24 um a unit, vbnc replica 20 um, vbnc resistor 39.5 kOhm, vbpc resistor 44 kOhm
+     - 162.2 mV, COA B's o4_ndiode_cascode
+     - 200.2 mV, the bias amplifier's load
+     - 114.3 mV, COA B's o4_ndiode_cascode (COA A's inn_return_diode 117.9 mV, the PMOS mirrors and diode cascodes 132 to 136 mV)
+     - 57.0 deg
+     - -55.7 dBc
+     - met, kept
+
+Cascodes of 32 um a unit gave the return mirrors 14 mV more on the schematic (150 mV against 136 mV at fast_hot, before the resistor moved), about 7 mV on each side of the centred window, but make a row 32 um tall. 24 um is the output stage's density and the height of the stage's other NMOS rows.
+
+The other rows hold on the extracted core. loop_pm gives 61.9, 66.2 and 57.0 deg at tt, slow_cold and fast_hot, with loop B's crossover at fast_hot at 8.24 MHz (8.31 MHz before). hd3 at slow_cold gives -55.68 dBc (-55.74 dBc before) with a gain of 0.9911. At tt the corner is 0.9206 MHz, the DC gain 0.99958 and the supply current 0.678 mA (0.677 mA before). bias_loop_pm at fast_hot gives 76.4 deg. At two hot crossings, outside the rows, headroom gives 111.5 mV (ff, 3.0 V, 85 C, bcs passives) and 108.7 mV (ss, 3.0 V, 85 C, wcs passives), both at COA B's o4_ndiode_cascode.
+
+The cascode row of COA A grew from 8 um to 24 um tall, and ``make rules`` then put the middle of that row 19.90 um from a substrate tie, against 20 um. A tie now stands in the middle of the row, between the two halves of its common-centroid pattern, and the figure is 17.62 um again. The core measures 338.2 x 327.9 um (338.2 x 302.9 um before); DRC has no error and LVS matches.

@@ -50,7 +50,7 @@ PLACEMENT = [
                      " inn_return_diode inn_return_output tap inn_return_output inn_return_diode"
                      " inn_return_diode inn_return_output tap inn_return_output inn_return_diode dummy tap"),
             ("nmos", "tap dummy inn_return_diode_cascode inn_return_output_cascode inn_return_output_cascode"
-                     " inn_return_diode_cascode inn_return_diode_cascode inn_return_output_cascode"
+                     " inn_return_diode_cascode inn_return_diode_cascode inn_return_output_cascode tap"
                      " inn_return_output_cascode inn_return_diode_cascode inn_return_diode_cascode"
                      " inn_return_output_cascode inn_return_output_cascode inn_return_diode_cascode dummy tap"),
             ("pmos", "tap dummy inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode tap"
