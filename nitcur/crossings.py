@@ -24,7 +24,7 @@ CROSSINGS = [
 ]
 
 # Benches run at every crossing
-BENCHES = ["ac", "loop", "hd3"]
+BENCHES = ["ac", "loop", "hd3", "headroom", "bias_loops"]
 
 # Stress runs at the slow crossings, as (label, bench, settings)
 SLOW_CROSSINGS = ["ss, 3.0 V, -40 C, wcs passives", "ss, 3.0 V, 85 C, wcs passives"]
