@@ -1,7 +1,12 @@
 Design review
 =============
 
-This table keeps the faults found in the plan of Nitcur before design work, each with its failing case, its severity, the fix taken into the plan, and the test or run that now covers it. The cases were worked by hand through the specification and the plan, and a second reading of the plan added the case in the last row. Every figure below is from the schematic at the corner named, from the benches of ``signoff/nitcur.toml`` run by ``signoff sim``, unless the row says otherwise.
+These tables keep the faults found in the plan of Nitcur and in each later change of it, each with its failing case, its severity, the fix taken, and the test or run that now covers it. The first table holds the review of the plan before design work, worked by hand through the specification and the plan, and a second reading of the plan added its last row. The second holds the review of the first cut, from measurements of the committed circuit. The third holds the review of the changed output stage that the second stage of work proposed, worked by hand and by small runs made for the review before that change was built.
+
+Unless a row says otherwise, a figure in the last column is from the extracted core, from ``signoff run signoff/nitcur.toml`` or ``signoff run signoff/nitcur_core.toml`` on the committed design, with the corner named. The schematic figures beside some of them come from ``signoff sim ... --schematic`` on the same commit.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +21,22 @@ This table keeps the faults found in the plan of Nitcur before design work, each
      - With one CA for both COAs, loop A closes through o4 with four times the loop gain of loop B and crosses at 35 to 68 MHz, where the pole of the mixer's 2 pF against the COA input resistance costs phase. Its margin falls to 31 to 49 degrees.
      - serious
      - COA A has its own CA, five times that of COA B, and a large input bias (60 uA an input) for a low input resistance.
-     - Loop bench, pm_a_deg: 67.2 deg at tt, 71.6 deg at slow_cold, 62.4 deg at fast_hot, with loop A crossing at 8.3, 6.3 and 10.2 MHz. The input conductance of COA A at slow_cold has not been measured on its own, and the crossing runs have not been made (both are open items).
+     - Loop bench, pm_a_deg: 66.7 deg at tt, 70.4 deg at slow_cold, 62.8 deg at fast_hot, with loop A crossing at 7.7, 6.2 and 9.1 MHz (extracted). At the crossings loop A keeps 63.5 deg or more (``make crossings``, doc/crossings.rst). The input conductance of COA A at slow_cold has no bench of its own (open item input_conductance).
    * - 2
      - A loop bench that rebuilds the filter around the core would judge a copy, so a wire load or a swapped pair in the shipped top cell would not move the margin.
      - serious
      - The filter is nitcur_openloop with both feedback pairs brought out as ports, and nitcur_lpf only joins them. The loop bench probes the same cell.
-     - Loop bench on nitcur_openloop, pm_deg 67.2, 71.3 and 62.4 deg at tt, slow_cold and fast_hot. The planted fault that gives COA A the CA of COA B fails loop_pm (7.2 deg at tt in a single run of the patched copy).
+     - Loop bench on nitcur_openloop, pm_deg 61.9, 66.2 and 57.0 deg at tt, slow_cold and fast_hot (extracted). The planted fault that gives COA A the CA of COA B rebuilds the layout and fails loop_pm (-1.1 deg at fast_hot on its extraction).
    * - 3
      - The offset budget left out terms. The output offset is i_osA + e4A + 4 e1A + 4 i_osB + 4 f1B + f4B + Vos_A/10k, where the loop fixes the total of the output it closes through but not the balance of its halves.
      - serious
      - All seven terms are budgeted together, with a low input bias in COA B and low quiescent current in the output halves.
-     - Offset bench, 30 samples at tt: 1.77 uA sigma, not met (open item). The seven terms, estimated by hand from kit matching (7 mV um NMOS, 4.5 mV um PMOS) and the tt operating point, are i_osA 0.56, e4A 0.75, 4 e1A 0.95, 4 i_osB 1.14, 4 f1B 0.95, f4B 0.75 and Vos_A/10k 0.18 uA, 2.13 uA in root sum. No run with mismatch in one stage at a time was made.
+     - Offset bench, 30 samples at tt: 1.69 uA sigma on the extracted core, 1.58 uA on the schematic with the same seed, not met (open item). A run of mismatch in one device group at a time (outside CI, 16 samples a group, schematic) gave A o4 0.88, COA B's inn path 0.90, B o1 0.72, B o4 0.63, A inp path 0.49 and A o1 0.46 uA (Design failures, Output stage for linearity and matching).
    * - 4
      - Matching, loop bandwidth and unity gain pull against each other in the 1:4 arrays. Units large enough for the offset load each mirror gate with a pole inside the loops, and small units spread the 1:4 ratio.
      - serious
      - Unit area, quiescent current and overdrive of each array are chosen together, and the offset bench prints the DC gain of each sample.
-     - Offset bench: dc_gain of the 30 samples runs from 0.930 to 1.052 (sigma 2.8 %), against a ratio budget of 0.67 % per array, so this case still holds (open item gain_spread). Mirror-gate poles: the o4 diode node of COA A lags by about 17 degrees at 14 MHz at fast_hot, a pole near 45 MHz, more than four times the loop A crossover. That figure is from a node-by-node AC run outside CI with an earlier CA, and no bench measures it yet.
+     - Offset bench: dc_gain sigma 1.34 % over the 30 samples on the extracted core, against 2.8 % on the first cut and 1 % aimed (open item gain_spread). Mirror-gate poles inside the loops are seen only through the loop bench's margins; no bench measures them one by one.
    * - 5
      - A flat output noise of 15 pA/rtHz integrates to 21.2 nA from 1 kHz to 2 MHz, over the 20 nA stretch.
      - minor
@@ -41,14 +46,132 @@ This table keeps the faults found in the plan of Nitcur before design work, each
      - At wcs resistance and -40 C the ladder top swings by 0.81 V, and by 0.83 V at ss, 3.0 V and 85 C, close to the linear range of o1 of COA A at 3.0 V.
      - minor
      - o1 of COA A must be linear over vcm +/- 1.0 V at 3.0 V, and the crossing, 240 uA and overload runs check it.
-     - hd3 bench at slow_cold: -47.7 dBc and gain 0.9906 at 200 uA p-p. The crossing runs, the 240 uA p-p run and the overload recovery have not been made (open item crossings).
+     - hd3 bench: -55.7 dBc and gain 0.9911 at slow_cold at 200 uA p-p (extracted). At 240 uA p-p and after a 300 uA p-p burst, the crossing runs give the figures in doc/crossings.rst.
    * - 7
      - Two figures of the plan were loose: the single-COA swing counts the 1 kOhm load in series with R1 and R2, and 60 dB of COA gain gives a DC gain error of about 0.13 %, not below 0.1 %.
      - minor
      - Both are stated in full in the plan.
-     - ac bench at tt: dc_gain 0.99948, an error of 0.05 %.
+     - ac bench at tt: dc_gain 0.99958, an error of 0.04 % (extracted).
    * - 8
      - Every row is judged on the schematic core. Once the core is drawn, the extracted capacitance at the mirror gates can cost several degrees of margin, while loop_pm still reads the schematic and the single row on the drawn core passes.
      - serious
-     - Once the core is drawn, every transistor bench of ``nitcur.toml`` and the model bench instance the nitcur_core netlist extracted in the same CI run and fail when it is missing. Only the filter passives stay schematic.
-     - Not built yet: the core is not drawn (open items core_layout and extracted_core_in_benches).
+     - Every transistor bench of ``nitcur.toml`` instances the nitcur_core netlist extracted from the drawn layout in the same CI run, and fails when it is missing. Only the filter passives, source and load stay schematic.
+     - Every row of ``nitcur.toml`` is judged on the extraction. It costs loop B 3.2 deg at tt and 3.7 deg at fast_hot against the schematic (61.9 and 57.0 deg against 65.1 and 60.7 deg). A run with the GDS removed fails every row with "there is no file build/layout/nitcur_core.gds".
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 9
+     - The first cut's 1.77 uA offset sigma was a low draw: 120 samples gave 2.01 uA. Six device groups carried 97 % of the variance, led by COA B's inn path and the o1 and o4 mirrors of both COAs, and the kit's 3 nm width and length draw added about 0.68 uA.
+     - serious
+     - The output units idle at 7.9 uA instead of 4.35 uA, CA rose to 7.2 pF and 1.44 pF, A o4 took twice the first cut's area and the other three arrays four times. Eight attempts are recorded in Design failures, Output stage for linearity and matching. The buffered gate drive was reviewed (third table) and not built.
+     - Offset bench at tt on the extracted core: @EXTRACTED_OFFSET@. On the schematic: @SCHEMATIC_OFFSET@. Not met (open item offset_sigma).
+   * - 10
+     - The DC gain of the samples spread by 2.8 to 3.6 % sigma, so a 3-sigma part missed gain_corners' +/-5 %.
+     - serious
+     - As row 9: larger units in all four arrays.
+     - Offset bench, dc_gain per sample: @EXTRACTED_GAIN@ on the extracted core and @SCHEMATIC_GAIN@ on the schematic, against 1 % aimed (open item gain_spread).
+   * - 11
+     - .noise at tt gave 32.9 nA rms from 1 kHz to 2 MHz, against the 20 nA stretch row, led by COA B's transresistance mirrors and sinks.
+     - minor
+     - None in this stage.
+     - Not run: the model bench and its .noise run are not built (open item model_bench).
+   * - 12
+     - hd3 at slow_cold kept only 2.7 dB of margin (-47.7 dBc), because each loop leaves about 3 (Va3/Va1) / abs(T(100 kHz)) of node a's predistortion and each output unit swings from about 25 uA to nearly nothing.
+     - serious
+     - The output units' idle current went from 4.35 uA to 7.9 uA, with CA raised in proportion so that the crossovers stay put.
+     - hd3 bench: -55.7 dBc at slow_cold, -69.0 dBc at tt and -74.4 dBc at fast_hot (extracted; the schematic gives -55.8 dBc at slow_cold). Supply bench at tt: 0.678 mA.
+   * - 13
+     - At fast_hot the mirror bottoms kept only 30 to 56 mV of vds - vdsat, because the cascode biases held the drains a fixed 0.35 V from the rails.
+     - serious
+     - The transresistance stage's NMOS cascodes run at the output stage's current density, and the bias block's replicas and resistors centre the window of both stages.
+     - Headroom bench, a row of the project's own at 100 mV: 162.2 mV at tt, 200.2 mV at slow_cold and 114.3 mV at fast_hot (extracted), and 108.7 mV or more at the crossings (doc/crossings.rst). It is taken at rest; no run takes it at the signal peak.
+   * - 14
+     - At 3.0 V with ss or cold devices, gmin and source stepping failed and every bench rested on ngspice's transient fallback.
+     - serious
+     - The bias block held a circle: vbnc was made from vbp and vbpc, whose sink cascodes were gated by vbnc. Those two cascodes now take their gate from vcm.
+     - Every bench of ``signoff run signoff/nitcur.toml`` at every corner converges without the transient fallback: no run log of that run notes one.
+   * - 15
+     - Start-up with a real reference was never shown: the supply bench ramped vdd while the reference sat on a fixed 3.3 V, and a 1 ms ramp at tt once stopped with "timestep too small".
+     - serious
+     - Every bench that ramps the supply ramps the reference source and the load's level with it.
+     - core_startup in ``signoff/nitcur_core.toml``, the drawn core alone powered up from 0 V: DC gain of the step 0.99941 at tt, 0.99948 at slow_cold and 0.99916 at fast_hot (extracted). The "timestep too small" stop was not seen again, and no fix for it is claimed.
+   * - 16
+     - The bias block's own loops (the vcg replica amplifier and the reference diode loop) had no stability run.
+     - minor
+     - Tian's probe in both loops, on the schematic and on the flat extracted core.
+     - bias_loops bench, a row of the project's own at 55 deg: the vcg loop keeps 77.8, 79.2 and 76.4 deg at tt, slow_cold and fast_hot, and the reference loop 90.0, 89.5 and 90.7 deg (extracted).
+   * - 17
+     - Three crafted inputs gave plausible figures: a sign-inverted loop read 231.9 deg of margin, a loop crossing unity three times read its first crossing, and an hd3 record read with the wrong frequency gave -234.8 dBc.
+     - serious
+     - The phase margin refuses a loop gain that is negative at its lowest frequency and takes the worst of all unity crossings; HD3 finds the record's fundamental and refuses a stated frequency 1 % away from it; the corner finder refuses a response that rises above its -3 dB level again.
+     - Unit tests test_margin_refuses_a_sign_inverted_loop, test_margin_is_the_worst_of_all_crossings, test_harmonics_refuse_a_frequency_the_record_does_not_hold and test_corner_refuses_a_response_that_comes_back, each of which failed on the earlier code.
+   * - 18
+     - Nothing was drawn, so no row had seen the core's layout.
+     - serious
+     - layout/core.py draws the core with the kit's cells; see row 8.
+     - ``signoff run signoff/nitcur_core.toml``: DRC without error, LVS matched, @AREA@ um2. The planted layout fault (resistor pieces joined at the wrong ends) fails LVS.
+
+Review of the changed output stage
+----------------------------------
+
+The change under review buffered the gate buses of the loop-internal arrays (COA A's o4, COA B's o1) with two complementary source followers, gave those arrays nine times the area, doubled the output stage's follower bias and CA, and lengthened COA B's inn path. Figures in the failing cases are hand calculations and small runs of one buffered array, made for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 19
+     - With the buffer driving only the four units and the diode unit keeping its own gate, the chain's shift error of +0.09 to +0.45 V over corners and signal sits between the diode and the units, a factor of about 2 in current.
+     - serious
+     - The buffered gate drive was not built.
+     - No run: the committed stage keeps the first cut's diode-connected arrays.
+   * - 20
+     - With the buffer closing the diode loop, that loop has -31 to +14 deg of margin without compensation and oscillates at 0.13 to 0.50 V p-p at the gate bus.
+     - serious
+     - Not built, as row 19.
+     - No run.
+   * - 21
+     - Once compensated, the buffered diode lags 43 to 101 deg at 10 MHz against 15 deg for a plain diode, more than loops A and B can lose at fast_hot.
+     - serious
+     - Not built, as row 19. Area on the loop-internal arrays stays within what the plain diode node allows (A o4 twice, B o1 four times the first cut's area).
+     - Loop bench at fast_hot: 57.0 deg (extracted), 60.7 deg (schematic).
+   * - 22
+     - The buffer's shift sets the driver-drain level and drives the diode unit's cascode into triode, by up to 0.41 V on the off side when hot.
+     - serious
+     - Not built, as row 19.
+     - Headroom bench of the committed design, row 13.
+   * - 23
+     - Doubling the follower bias doubles each unit's idle current and its mismatch current: 1.09 uA of offset in the review's budget against 0.79 uA with the idle current held.
+     - serious
+     - The idle current went up by 1.8 times, not 2, as the trade between hd3 and offset allowed.
+     - Offset bench at tt, schematic: the doubled follower bias gave 2.89 uA over 60 samples; the kept design gives @SCHEMATIC_OFFSET_SHORT@ (Design failures, Output stage for linearity and matching).
+   * - 24
+     - COA B's inn path needs nine times its area for the budget, which puts its mirror pole near 30 MHz, under three times loop B's crossover.
+     - minor
+     - COA B's inn path keeps the first cut's short mirrors.
+     - Loop bench at fast_hot, schematic: inn mirrors of 1.5 um and 3 um left loop B 53.6 and 50.5 deg, so they were not kept.
+   * - 25
+     - COA A's o1 PMOS stack is about 55 mV short at the 100 uA peak at ss, 3.0 V, 85 C with the ladder top at vcm + 0.83 V.
+     - minor
+     - None: the o1 cascodes stay 32u/1u.
+     - Crossing runs at ss, 3.0 V, 85 C, wcs passives: hd3 @HD3_240_HOT@ at 240 uA p-p and @HD3_200_HOT@ at 200 uA p-p (doc/crossings.rst). The headroom at the signal peak has not been run.
+   * - 26
+     - Gain sigma lands at about 1 % with no margin, and no item of the change acts on it.
+     - minor
+     - Area on all four arrays, as row 9.
+     - Offset bench, dc_gain per sample: as row 10; not met.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-These notes keep each failure met while building the first cut of Nitcur, with its cause and its fix. Figures are from the schematic, from ``signoff sim`` runs of the benches in ``signoff/nitcur.toml`` at the corner named, unless a note says otherwise.
+These notes keep each failure met while building Nitcur, with its cause and its fix, in the order they were met. Figures are from ``signoff sim`` runs of the benches in ``signoff/nitcur.toml`` at the corner named. Up to the notes on the drawn core they are from the schematic, with its estimated wire loads, and after them from the extracted core, unless a note says otherwise.
 
 Loop phase margin at fast_hot
 -----------------------------
@@ -85,7 +85,7 @@ The drift bench at slow_cold (ss, 3.0 V, -40 C) stopped with "Transient op faile
 - Setting ``gminsteps=50`` in the options of every run let the slow_cold runs converge, but it moved the tt and fast_hot runs from gmin stepping to ngspice's transient fallback as well. The planted compensation fault then oscillated in that fallback at fast_hot and settled at a rail, so the loop bench gave no figure instead of a failing margin. The option was dropped.
 - The bench reference was made compliant (next note). With it, the transient fallback settles at slow_cold with the default options, while tt and fast_hot converge by gmin stepping.
 
-The operating point at slow_cold still comes only from the transient fallback, which ``signoff`` notes on each such run, so it stays an open item.
+The operating point at slow_cold still came only from the transient fallback, which ``signoff`` notes on each such run. Its cause was found later (DC operating point at slow_cold, mended).
 
 Reference current during power-up
 ---------------------------------
@@ -226,7 +226,7 @@ The kit's deck passed LU.b, but the project's own measurement gave 23.6 um from 
 Drawn core: operating point of the extracted core at slow_cold
 --------------------------------------------------------------
 
-With the extracted core in place of the schematic blocks (a local copy of ``signoff/nitcur.toml`` whose library listed nitcur_core with its layout, not committed), the loop bench at slow_cold stopped with "Transient op failed, timestep too small" at the operating point of its second AC run, after gmin and source stepping had failed; its first AC run had reached the operating point by the transient fallback. The extraction of the first placement gave 68.4 degrees there, and the schematic without wire loads gives 72.2 degrees through the same fallback. The cause is the operating point at slow_cold, which rests on ngspice's transient fallback (open item operating_point), not a wiring fault: LVS matches, and the same extraction gives every other figure tried. It is not fixed here.
+With the extracted core in place of the schematic blocks (a local copy of ``signoff/nitcur.toml`` whose library listed nitcur_core with its layout, not committed), the loop bench at slow_cold stopped with "Transient op failed, timestep too small" at the operating point of its second AC run, after gmin and source stepping had failed; its first AC run had reached the operating point by the transient fallback. The extraction of the first placement gave 68.4 degrees there, and the schematic without wire loads gives 72.2 degrees through the same fallback. The cause was the operating point at slow_cold, which then rested on ngspice's transient fallback, not a wiring fault: LVS matched, and the same extraction gave every other figure tried. With the bias block's circle broken (DC operating point at slow_cold, mended), the loop bench on the extracted core converges at slow_cold and gives 66.2 degrees.
 
 Headroom at fast_hot, mended
 ----------------------------
@@ -265,3 +265,8 @@ Cascodes of 32 um a unit gave the return mirrors 14 mV more on the schematic (15
 The other rows hold on the extracted core. loop_pm gives 61.9, 66.2 and 57.0 deg at tt, slow_cold and fast_hot, with loop B's crossover at fast_hot at 8.24 MHz (8.31 MHz before). hd3 at slow_cold gives -55.68 dBc (-55.74 dBc before) with a gain of 0.9911. At tt the corner is 0.9206 MHz, the DC gain 0.99958 and the supply current 0.678 mA (0.677 mA before). bias_loop_pm at fast_hot gives 76.4 deg. At two hot crossings, outside the rows, headroom gives 111.5 mV (ff, 3.0 V, 85 C, bcs passives) and 108.7 mV (ss, 3.0 V, 85 C, wcs passives), both at COA B's o4_ndiode_cascode.
 
 The cascode row of COA A grew from 8 um to 24 um tall, and ``make rules`` then put the middle of that row 19.90 um from a substrate tie, against 20 um. A tie now stands in the middle of the row, between the two halves of its common-centroid pattern, and the figure is 17.62 um again. The core measures 338.2 x 327.9 um (338.2 x 302.9 um before); DRC has no error and LVS matches.
+
+Rule measurement between two wide lines
+---------------------------------------
+
+The first version of the wide-line spacing measurement checked every shape of a layer against the wide parts of that layer in one call. Two drawn rule measurements of the core, written apart and run on the same GDS, agreed on LU.b (17.62 um) but not on the spacing: one found 0.50 um on Metal3 and 0.60 um on Metal4, the other no such pair. KLayout's two-layer check finds nothing between two wide lines, because each lies in both layers. The measurement now takes one wide part at a time against the rest of the layer, and a known-answer test with two wide lines at 0.23 um and 0.5 um failed before the change and passes after it.

@@ -20,29 +20,84 @@ with f0 = 2.25 MHz and Q = 0.354 for the values above. The design follows "A sim
 
 ## Results
 
-Every figure below comes from the schematic of commit 45d3d20: each block is simulated as transistors with junction areas and estimated wire loads. The core is now drawn (Layout, below), its estimated wire loads are gone from the schematic, and these figures are not yet those of its extraction. The runs are the benches of `signoff/nitcur.toml`, one bench at one corner by `signoff sim`, with the design as committed. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
+Every figure below comes from the extracted core: the layout of nitcur_core (the bias block and both COAs) is drawn, checked and extracted in the same run, and the filter's ladder, source and load stay schematic. The runs are `signoff run signoff/nitcur.toml` and `signoff run signoff/nitcur_core.toml` on the design as committed. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| corner_typ, -3 dB corner | 0.8163 to 0.9977 MHz | 0.915 MHz | not a row there (0.754 MHz at 25 C) | not a row there (1.133 MHz at 25 C) | met |
-| corner_drift, from 25 C at -40 C and 85 C | -4 to +4 % | +0.65 %, -0.82 % | +0.66 %, -0.85 % | +0.62 %, -0.77 % | met |
-| dc_gain_typ, gain at 1 kHz | 0.98 to 1.02 | 0.99948 | not a row there | not a row there | met |
-| gain_corners, gain at 100 kHz, 200 uA p-p | 0.95 to 1.05 | 0.9931 | 0.9906 | 0.9947 | met |
-| hd3, 200 uA p-p at 100 kHz | -45 dBc or less | -53.9 dBc | -47.7 dBc | -60.7 dBc | met |
-| loop_pm, lesser of loops A and B | 55 deg or more | 67.2 deg | 71.3 deg | 62.4 deg | met |
-| offset_sigma, 30 mismatch samples | 1.0 uA or less | 1.77 uA | not a row there | not a row there | not met, pending |
-| offset_sigma_stretch (stretch) | 0.5 uA or less | 1.77 uA | not a row there | not a row there | not met, gates nothing |
-| supply_current, without the reference | 1.2 mA or less | 0.567 mA | not a row there | not a row there | met |
+| corner_typ, -3 dB corner | 0.8163 to 0.9977 MHz | 0.921 MHz | not a row there (0.764 MHz) | not a row there (1.134 MHz) | met |
+| corner_drift, from 25 C at -40 C and 85 C | -4 to +4 % | +0.63 %, -0.77 % | +0.65 %, -0.83 % | +0.57 %, -0.69 % | met |
+| dc_gain_typ, gain at 1 kHz | 0.98 to 1.02 | 0.99958 | not a row there | not a row there | met |
+| gain_corners, gain at 100 kHz, 200 uA p-p | 0.95 to 1.05 | 0.9936 | 0.9911 | 0.9952 | met |
+| hd3, 200 uA p-p at 100 kHz | -45 dBc or less | -69.0 dBc | -55.7 dBc | -74.4 dBc | met |
+| loop_pm, lesser of loops A and B | 55 deg or more | 61.9 deg | 66.2 deg | 57.0 deg | met |
+| offset_sigma, 30 mismatch samples | 1.0 uA or less | 1.69 uA | not a row there | not a row there | not met, pending |
+| offset_sigma_stretch (stretch) | 0.5 uA or less | 1.69 uA | not a row there | not a row there | not met, gates nothing |
+| supply_current, without the reference | 1.2 mA or less | 0.678 mA | not a row there | not a row there | met |
+| core_startup, drawn core from 0 V, DC step | 0.95 to 1.05 | 0.99941 | 0.99948 | 0.99916 | met |
+| headroom, least vds - vdsat at rest (own row) | 100 mV or more | 162.2 mV | 200.2 mV | 114.3 mV | met |
+| bias_loop_pm, bias block's loops (own row) | 55 deg or more | 77.8 deg | 79.2 deg | 76.4 deg | met |
 | model_corner, model against transistors | -3 to +3 % | not built | not built | not built | pending |
 | noise_stretch, model (.noise estimate) | 20 nA rms or less | not built | not built | not built | stretch, not built |
 
-The loop bench also gives each loop's crossover: loop A at 8.3, 6.3 and 10.2 MHz and loop B at 7.7, 6.1 and 9.1 MHz at tt, slow_cold and fast_hot. At tt the supply bench gives 0.363 mA for COA A and 0.129 mA for COA B, each measured stand-alone in its rest configuration. The offset bench also prints the DC gain of each sample, which spreads from 0.930 to 1.052 (sigma 2.8 %).
+The corner at slow_cold and fast_hot is the drift bench's figure at that corner's own temperature. The loop bench also gives each loop's crossover: loop A at 7.7, 6.2 and 9.1 MHz and loop B at 7.2, 6.0 and 8.2 MHz at tt, slow_cold and fast_hot; loop B is the lesser margin at every corner. At tt the supply bench gives 0.418 mA for COA A and 0.185 mA for COA B, each measured stand-alone in its rest configuration.
+
+The offset bench also prints the DC gain of each sample. Magic extracts each finger as a device of its own with its own mismatch draw, so the extracted core and the schematic do not draw the same samples:
+
+| Offset bench at tt, 30 samples a draw | Extracted core | Schematic |
+|---|---|---|
+| offset sigma, signoff's own draw | 1.69 uA | 1.58 uA |
+| offset sigma, pooled over @POOL_DRAWS@ | @EXTRACTED_POOLED@ | @SCHEMATIC_POOLED@ |
+| dc_gain sigma, pooled likewise | @EXTRACTED_GAIN_POOLED@ | @SCHEMATIC_GAIN_POOLED@ |
+
+Where the schematic (`signoff sim signoff/nitcur.toml BENCH --schematic`, without wire loads) differs from the extracted core by more than 1 %, it gives:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| loop_pm | 65.1 deg | 68.8 deg | 60.7 deg |
+| headroom | 164.2 mV | 199.6 mV | 115.8 mV |
+| corner_drift at -40 C and 85 C | +0.63 %, -0.78 % | +0.66 %, -0.84 % | +0.58 %, -0.71 % |
+
+## Crossings
+
+`make crossings` runs the shortest benches once at every crossing that the specification's ranges allow, on the extracted core, and writes `doc/crossings.rst` (a generated file) with every figure. It is not part of CI. The last run gave:
+
+@CROSSINGS_TABLE@
+
+## Layout
+
+![Layout of the drawn core](doc/layout.png)
+
+The core, nitcur_core (the bias block and both COAs with their compensation capacitors), is drawn by `layout/core.py` with the kit's PCells and straight wires. The picture is a generated file, written from the built GDS by `make layout-picture`. The script reads every device's w, l and fingers from the schematic in `circuits/`, so a resized device needs no change to it, unless its fingers no longer divide among the pieces that its placement table names (the script stops and says so). A device added to the schematic must be named in the placement table, and the script stops and lists any device that is not. You build the GDS into `build/layout/` and check it with:
+
+    make layout
+    signoff run signoff/nitcur_core.toml
+
+Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk over the middle of a net's terminals joins its tracks in a column, and Metal4 buses above the columns join the trunks of nets that leave a column. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load.
+
+| Check (`signoff run signoff/nitcur_core.toml`) | Result |
+|---|---|
+| size | 338.2 x 327.9 um (nitcur_core.area_um2 = @AREA@ um2) |
+| drc | no violation in the kit's deck |
+| lvs | 143 devices and 10 ports match, in the port order of the configuration |
+| pex | @WIRING@ fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
+
+Two kit rules are also measured on the built GDS by the project's own script, `make rules` (`python3 layout/rules.py build/layout/nitcur_core.gds`), which `make test` runs:
+
+| Rule | Figure | Limit |
+|---|---|---|
+| LU.b, largest distance from any point of N+ outside a well to a substrate tie | 17.62 um | 20 um or less |
+| least space beside Metal1 wider than 0.3 um, over a run above 1 um | 1.45 um | 0.22 um or more |
+| least space beside Metal2 to Metal5 wider than 0.39 um, over a run above 1 um | 0.50 um (Metal3), 0.60 um (Metal4), 2.00 um (Metal5); no such Metal2 | 0.24 um or more |
+| least space where width and run both pass 10 um | 2.00 um (Metal5) | 0.6 um or more |
+| least space beside TopMetal2 wider than 5 um, over a run above 50 um | no TopMetal2 | 5 um or more |
+
+The kit's deck passes an N+ area when any part of it lies within 20 um of a tie, while the project's figure is taken from every point, so it is the stricter of the two. A row that grows wider may need more ties in its placement table: this figure and DRC's LU.a show where.
 
 ## Running
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the project's machines. The project writes no checks of its own for what `signoff` judges.
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic and netgen, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the project's machines. The project writes no checks of its own for what `signoff` judges.
 
-The main job prints the filter's response at tt and plots it into `doc/response.png` (a generated file, made by this command):
+The main job prints the filter's response at tt on the extracted core and plots it into `doc/response.png` (a generated file, made by this command):
 
     make response
 
@@ -50,72 +105,35 @@ The test command, which `.ci/run` calls after installing what it needs, runs the
 
     make test
 
-A whole run of `.ci/run` on a clean clone took 65 seconds on 8 cores, with the Python packages already in pip's cache: 38 seconds for the benches at every corner and the 30 mismatch samples, and 24 seconds for the two planted faults.
+A whole run of `.ci/run` on a clean clone took @CI_TIME@ on 8 cores, with the Python packages already in pip's cache.
 
 ## Sign-off
 
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/nitcur.toml` is signed off. Today's verdict is `SIGNOFF OPEN`: everything that fails is on the list of open items in `signoff/pending`, which CI prints. It holds these rows:
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today's verdict of both configurations is `SIGNOFF OPEN`: everything that fails is on the list of open items in `signoff/pending`, which CI prints. It holds these rows:
 
 | Item | Why it is open |
 |---|---|
-| nitcur:spec:offset_sigma | 1.77 uA against 1.0 uA |
+| nitcur:spec:offset_sigma | 1.69 uA on the extracted core against 1.0 uA; out of reach of the recorded attempts (Design failures, Output stage for linearity and matching) |
 | nitcur:spec:model_corner | the model is not built |
 | model_bench, model_fault | the model bench and its planted fault come with the model |
-| nitcur_core:spec:core_startup | the start-up bench is not written yet |
-| extracted_core_in_benches | every row is judged on the schematic core |
-| crossings | the crossing runs have not been made |
-| input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
-| operating_point | at slow_cold the operating point comes only from ngspice's transient fallback |
 | datasheet | the datasheet comes with the model |
-| gain_spread | the DC gain of the offset samples spreads by 2.8 % sigma |
+| input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
+| gain_spread | the DC gain of the offset samples spreads by @EXTRACTED_GAIN_POOLED@ sigma against 1 % aimed |
 
-Two planted faults are `[[fault]]` entries of `signoff/nitcur.toml`, each a patch under `tests/faults/` that `signoff` applies to a copy: COA B with an o4 of three units must fail dc_gain_typ, and COA A with the compensation capacitor of COA B must fail loop_pm. A third, in `signoff/nitcur_core.toml`, patches the layout script so that it joins the pieces of each resistor at the wrong ends, and LVS must fail.
-
-## Layout
-
-The core, nitcur_core (the bias block and both COAs with their compensation capacitors), is drawn by `layout/core.py` with the kit's PCells and straight wires. The script reads every device's w, l and fingers from the schematic in `circuits/`, so a resized device needs no change to it, unless its fingers no longer divide among the pieces that its placement table names (the script stops and says so). A device added to the schematic must be named in the placement table, and the script stops and lists any device that is not. You build the GDS into `build/layout/` and check it with:
-
-    make layout
-    signoff run signoff/nitcur_core.toml --only drc,lvs,pex
-
-Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk over the middle of a net's terminals joins its tracks in a column, and Metal4 buses above the columns join the trunks of nets that leave a column. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load.
-
-With today's devices `signoff run signoff/nitcur_core.toml --only drc,lvs,pex` gives:
-
-| Check | Result |
-|---|---|
-| size | 317.1 x 270.3 um (lvs figure nitcur_core.area_um2 = 85,687 um2) |
-| drc | no violation in the kit's deck, on one thread |
-| lvs | 143 devices and 10 ports match, in the port order of the configuration |
-| pex | 3,321 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
-
-Two kit rules are also measured by the project's own script, `make rules` (`python3 -m nitcur.rules build/layout/nitcur_core.gds`), which `make test` runs:
-
-| Rule | Figure | Limit |
-|---|---|---|
-| LU.b, largest distance from any point of N+ outside a well to a substrate tie | 17.62 um | 20 um or less |
-| least space beside Metal1 wider than 0.3 um, over a run above 1 um | 1.450 um | 0.22 um or more |
-| least space beside Metal2 to Metal5 wider than 0.39 um, over a run above 1 um | 0.500 um (Metal3), 0.600 um (Metal4), 2.000 um (Metal5); no such Metal2 | 0.24 um or more |
-| least space where width and run both pass 10 um | 2.000 um (Metal5) | 0.6 um or more |
-| least space beside TopMetal2 wider than 5 um, over a run above 50 um | no TopMetal2 | 5 um or more |
-
-The kit's deck passes an N+ area when any part of it lies within 20 um of a tie, so the project's figure, taken from every point, is the stricter. A row that grows wider may need more ties in its placement table: this figure and DRC's LU.a show where.
-
-![Layout of the drawn core](doc/layout.png)
-
-The picture is a generated file, written from the built GDS by `make layout-picture`.
+Three planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that `signoff` applies to a copy. The two circuit faults rebuild the layout from the patched schematic, so that the extracted core carries them: COA B with an o4 of three working units must fail dc_gain_typ (0.750 on its extraction), and COA A with the compensation capacitor of COA B must fail loop_pm (-1.1 deg at fast_hot). The layout fault, in `signoff/nitcur_core.toml`, joins the pieces of each resistor at the wrong ends, and LVS must fail.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one block a file: nitcur_bias, nitcur_tr, nitcur_out, nitcur_coa (with the sizings nitcur_coa_a and nitcur_coa_b), nitcur_core, nitcur_openloop, nitcur_lpf |
-| `benches/` | ngspice decks: ac, drift, loop, offset, hd3, supply, and the shared source, load and reference in `fixture.sp` |
-| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT), the plot, and the kit rules measured on the drawn core |
+| `benches/` | ngspice decks: ac, drift, loop, offset, hd3, supply, headroom, bias_loops, startup, overload, and the shared source, load and reference in `fixture.sp` |
+| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT, headroom, overload recovery), the bias-loop probe, the crossing runs and the plot |
 | `tests/` | unit tests of the measurements and of the rule measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the list of open items |
-| `layout/` | the script that draws the core and the one that pictures it |
-| `doc/` | the design review table, the notes on design failures and the layout picture |
+| `signoff/` | the configurations of the filter (kind models) and of the drawn core (kind analog), the locked limits and the list of open items |
+| `crossings/` | the configuration of the crossing runs, with the corners where the passives cross the transistors |
+| `layout/` | the script that draws the core, the one that pictures it, and the measurement of two kit rules |
+| `doc/` | the design review tables, the notes on design failures, the crossing table and the plots |
 
 | Port of nitcur_lpf | Direction | Use |
 |---|---|---|
