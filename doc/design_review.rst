@@ -74,12 +74,12 @@ Review of the first cut
      - The first cut's 1.77 uA offset sigma was a low draw: 120 samples gave 2.01 uA. Six device groups carried 97 % of the variance, led by COA B's inn path and the o1 and o4 mirrors of both COAs, and the kit's 3 nm width and length draw added about 0.68 uA.
      - serious
      - The output units idle at 7.9 uA instead of 4.35 uA, CA rose to 7.2 pF and 1.44 pF, A o4 took twice the first cut's area and the other three arrays four times. Eight attempts are recorded in Design failures, Output stage for linearity and matching. The buffered gate drive was reviewed (third table) and not built.
-     - Offset bench at tt on the extracted core: @EXTRACTED_OFFSET@. On the schematic: @SCHEMATIC_OFFSET@. Not met (open item offset_sigma).
+     - Offset bench at tt on the extracted core: 1.69 uA for signoff's own draw of 30 samples, 1.84 uA pooled over four draws of 30 (signoff's and --seed 1 to 3). On the schematic: 1.58 uA for the same seed, 1.73 uA over the same four draws. Not met (open item offset_sigma).
    * - 10
      - The DC gain of the samples spread by 2.8 to 3.6 % sigma, so a 3-sigma part missed gain_corners' +/-5 %.
      - serious
      - As row 9: larger units in all four arrays.
-     - Offset bench, dc_gain per sample: @EXTRACTED_GAIN@ on the extracted core and @SCHEMATIC_GAIN@ on the schematic, against 1 % aimed (open item gain_spread).
+     - Offset bench, dc_gain per sample: 1.31 % pooled over the four draws on the extracted core and 1.28 % on the schematic, against 1 % aimed (open item gain_spread).
    * - 11
      - .noise at tt gave 32.9 nA rms from 1 kHz to 2 MHz, against the 20 nA stretch row, led by COA B's transresistance mirrors and sinks.
      - minor
@@ -104,7 +104,7 @@ Review of the first cut
      - Start-up with a real reference was never shown: the supply bench ramped vdd while the reference sat on a fixed 3.3 V, and a 1 ms ramp at tt once stopped with "timestep too small".
      - serious
      - Every bench that ramps the supply ramps the reference source and the load's level with it.
-     - core_startup in ``signoff/nitcur_core.toml``, the drawn core alone powered up from 0 V: DC gain of the step 0.99941 at tt, 0.99948 at slow_cold and 0.99916 at fast_hot (extracted). The "timestep too small" stop was not seen again, and no fix for it is claimed.
+     - core_startup in ``signoff/nitcur_core.toml``, the drawn core alone powered up from 0 V: DC gain of the step 0.99946 at tt, 0.99952 at slow_cold and 0.99919 at fast_hot (extracted). The "timestep too small" stop was not seen again, and no fix for it is claimed.
    * - 16
      - The bias block's own loops (the vcg replica amplifier and the reference diode loop) had no stability run.
      - minor
@@ -119,7 +119,7 @@ Review of the first cut
      - Nothing was drawn, so no row had seen the core's layout.
      - serious
      - layout/core.py draws the core with the kit's cells; see row 8.
-     - ``signoff run signoff/nitcur_core.toml``: DRC without error, LVS matched, @AREA@ um2. The planted layout fault (resistor pieces joined at the wrong ends) fails LVS.
+     - ``signoff run signoff/nitcur_core.toml``: DRC without error, LVS matched, 110,918 um2. The planted layout fault (resistor pieces joined at the wrong ends) fails LVS.
 
 Review of the changed output stage
 ----------------------------------
@@ -159,7 +159,7 @@ The change under review buffered the gate buses of the loop-internal arrays (COA
      - Doubling the follower bias doubles each unit's idle current and its mismatch current: 1.09 uA of offset in the review's budget against 0.79 uA with the idle current held.
      - serious
      - The idle current went up by 1.8 times, not 2, as the trade between hd3 and offset allowed.
-     - Offset bench at tt, schematic: the doubled follower bias gave 2.89 uA over 60 samples; the kept design gives @SCHEMATIC_OFFSET_SHORT@ (Design failures, Output stage for linearity and matching).
+     - Offset bench at tt, schematic: the doubled follower bias gave 2.89 uA over 60 samples; the kept design gives 1.73 uA over 120 samples (Design failures, Output stage for linearity and matching).
    * - 24
      - COA B's inn path needs nine times its area for the budget, which puts its mirror pole near 30 MHz, under three times loop B's crossover.
      - minor
@@ -169,7 +169,7 @@ The change under review buffered the gate buses of the loop-internal arrays (COA
      - COA A's o1 PMOS stack is about 55 mV short at the 100 uA peak at ss, 3.0 V, 85 C with the ladder top at vcm + 0.83 V.
      - minor
      - None: the o1 cascodes stay 32u/1u.
-     - Crossing runs at ss, 3.0 V, 85 C, wcs passives: hd3 @HD3_240_HOT@ at 240 uA p-p and @HD3_200_HOT@ at 200 uA p-p (doc/crossings.rst). The headroom at the signal peak has not been run.
+     - Crossing runs at ss, 3.0 V, 85 C, wcs passives: hd3 -56.5 dBc at 240 uA p-p and -71.3 dBc at 200 uA p-p (doc/crossings.rst). The headroom at the signal peak has not been run.
    * - 26
      - Gain sigma lands at about 1 % with no margin, and no item of the change acts on it.
      - minor

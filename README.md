@@ -33,7 +33,7 @@ Every figure below comes from the extracted core: the layout of nitcur_core (the
 | offset_sigma, 30 mismatch samples | 1.0 uA or less | 1.69 uA | not a row there | not a row there | not met, pending |
 | offset_sigma_stretch (stretch) | 0.5 uA or less | 1.69 uA | not a row there | not a row there | not met, gates nothing |
 | supply_current, without the reference | 1.2 mA or less | 0.678 mA | not a row there | not a row there | met |
-| core_startup, drawn core from 0 V, DC step | 0.95 to 1.05 | 0.99941 | 0.99948 | 0.99916 | met |
+| core_startup, drawn core from 0 V, DC step | 0.95 to 1.05 | 0.99946 | 0.99952 | 0.99919 | met |
 | headroom, least vds - vdsat at rest (own row) | 100 mV or more | 162.2 mV | 200.2 mV | 114.3 mV | met |
 | bias_loop_pm, bias block's loops (own row) | 55 deg or more | 77.8 deg | 79.2 deg | 76.4 deg | met |
 | model_corner, model against transistors | -3 to +3 % | not built | not built | not built | pending |
@@ -46,8 +46,8 @@ The offset bench also prints the DC gain of each sample. Magic extracts each fin
 | Offset bench at tt, 30 samples a draw | Extracted core | Schematic |
 |---|---|---|
 | offset sigma, signoff's own draw | 1.69 uA | 1.58 uA |
-| offset sigma, pooled over @POOL_DRAWS@ | @EXTRACTED_POOLED@ | @SCHEMATIC_POOLED@ |
-| dc_gain sigma, pooled likewise | @EXTRACTED_GAIN_POOLED@ | @SCHEMATIC_GAIN_POOLED@ |
+| offset sigma, pooled over four draws (signoff's and --seed 1 to 3, 120 samples) | 1.84 uA | 1.73 uA |
+| dc_gain sigma, pooled likewise | 1.31 % | 1.28 % |
 
 Where the schematic (`signoff sim signoff/nitcur.toml BENCH --schematic`, without wire loads) differs from the extracted core by more than 1 %, it gives:
 
@@ -76,10 +76,10 @@ Each device row has a channel above it, where every net of the row has its own M
 
 | Check (`signoff run signoff/nitcur_core.toml`) | Result |
 |---|---|
-| size | 338.2 x 327.9 um (nitcur_core.area_um2 = @AREA@ um2) |
+| size | 338.2 x 327.9 um (nitcur_core.area_um2 = 110,918 um2) |
 | drc | no violation in the kit's deck |
 | lvs | 143 devices and 10 ports match, in the port order of the configuration |
-| pex | @WIRING@ fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
+| pex | 3,693 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
 
 Two kit rules are also measured on the built GDS by the project's own script, `make rules` (`python3 layout/rules.py build/layout/nitcur_core.gds`), which `make test` runs:
 
@@ -109,7 +109,7 @@ A whole run of `.ci/run` on a clean clone took @CI_TIME@ on 8 cores, with the Py
 
 ## Sign-off
 
-Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today's verdict of both configurations is `SIGNOFF OPEN`: everything that fails is on the list of open items in `signoff/pending`, which CI prints. It holds these rows:
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today `signoff/nitcur_core.toml` ends `SIGNOFF PASS`, and `signoff/nitcur.toml` ends `SIGNOFF OPEN`: everything that fails there is on the list of open items in `signoff/pending`, which CI prints. It holds these rows:
 
 | Item | Why it is open |
 |---|---|
@@ -118,7 +118,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today's ver
 | model_bench, model_fault | the model bench and its planted fault come with the model |
 | datasheet | the datasheet comes with the model |
 | input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
-| gain_spread | the DC gain of the offset samples spreads by @EXTRACTED_GAIN_POOLED@ sigma against 1 % aimed |
+| gain_spread | the DC gain of the offset samples spreads by 1.31 % sigma against 1 % aimed |
 
 Three planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that `signoff` applies to a copy. The two circuit faults rebuild the layout from the patched schematic, so that the extracted core carries them: COA B with an o4 of three working units must fail dc_gain_typ (0.750 on its extraction), and COA A with the compensation capacitor of COA B must fail loop_pm (-1.1 deg at fast_hot). The layout fault, in `signoff/nitcur_core.toml`, joins the pieces of each resistor at the wrong ends, and LVS must fail.
 
