@@ -270,3 +270,8 @@ Rule measurement between two wide lines
 ---------------------------------------
 
 The first version of the wide-line spacing measurement checked every shape of a layer against the wide parts of that layer in one call. Two drawn rule measurements of the core, written apart and run on the same GDS, agreed on LU.b (17.62 um) but not on the spacing: one found 0.50 um on Metal3 and 0.60 um on Metal4, the other no such pair. KLayout's two-layer check finds nothing between two wide lines, because each lies in both layers. The measurement now takes one wide part at a time against the rest of the layer, and a known-answer test with two wide lines at 0.23 um and 0.5 um failed before the change and passes after it.
+
+Layout builds at once
+---------------------
+
+The first clean run of CI failed one planted fault with no catch: its layout build stopped with "No such file or directory: '/tmp/SVaricap_code_pre.py'". ``signoff`` builds the two circuit faults' layouts at the same time, and the kit's cell library writes each preprocessed module under a fixed name in the temporary folder and deletes it after loading, so one build deleted the other's file. The layout script now gives each build a temporary folder of its own; four builds started together all wrote the core.

@@ -1,13 +1,22 @@
 """Nitcur core layout"""
 
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 import time
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+# The kit's cell library writes its preprocessed modules under fixed names in the
+# temporary folder and deletes them, so two builds at once break each other: give
+# this build a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="nitcur-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
