@@ -20,23 +20,22 @@ Xvbp_sink_cascode vbp vcm vbp_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p
 Xvbp_source vbp_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, diode through its cascode
 Xvbp_cascode vbp vbpc vbp_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ two units, for the unit's headroom
 
-* make vbpc from a cascode replica
+* make vbpc from a long diode
 Xvbpc_sink vbpc_tail vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 10 uA
 Xvbpc_sink_cascode vbpc vcm vbpc_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ two units, for the sink's headroom
-* 44 kOhm at 10 uA centres the PMOS mirror drains between the transresistance mirrors'
-* vdsat plus 0.1 V and the room that the output stage's diode cascodes need
-Xvbpc_resistor vdd vbpc_source vss rppd w=1u l=170u
-Xvbpc_diode vbpc vbpc vbpc_source vdd sg13_hv_pmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ replica of the unit cascode, same body bias
+* The level below the unit cascodes' gate is a MOS overdrive, not an rppd drop, so the PMOS
+* mirror drains follow the MOS corner. A resistor here let the output stage's diode
+* cascodes leave saturation at ff with wcs resistors.
+Xvbpc_diode vbpc vbpc vdd vdd sg13_hv_pmos w=2u l=1.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 1.25, set at ff 85 C, where the PMOS window is 66 mV wide
 
-* make vbnc from a cascode replica
+* make vbnc from a long diode
 Xvbnc_source vbnc_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, 10 uA
 Xvbnc_cascode vbnc vbpc vbnc_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ two units, for the unit's headroom
-Xvbnc_diode vbnc vbnc vbnc_source vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ replica of the unit cascodes at their 0.5 uA/um, same body bias
-* 39.5 kOhm at 10 uA centres the NMOS mirror drains in the same window
-Xvbnc_resistor vbnc_source vss vss rppd w=1u l=152.5u
+* long diode, as for vbpc
+Xvbnc_diode vbnc vbnc vss vss sg13_hv_nmos w=2u l=2.65u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 0.75, set at ff 85 C, where the NMOS window is 32 mV wide
 
 * start cascodes from zero
-* With vbnc at 0 V every NMOS cascode on it is off and the bench current lifts vbn; this device then pulls vbnc up. At rest vbn is 0.5 V below vbnc and it is off.
+* With vbnc at 0 V every NMOS cascode on it is off and the bench current lifts vbn; this device then pulls vbnc up. At rest vbn is 0.3 V below vbnc and it is off.
 Xstart vdd vbn vbnc vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * divide supply for vcm

@@ -82,8 +82,7 @@ PLACEMENT = [
                      " inn_mirror_diode_cascode inn_mirror_output_cascode tap"),
         ]),
         ("bias", [
-            ("resistor", "pin pin vbpc_resistor vbpc_resistor vbpc_resistor vbpc_resistor"
-                         " vbnc_resistor vbnc_resistor vbnc_resistor vbnc_resistor"
+            ("resistor", "pin pin"
                          " vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper"
                          " vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower"),
             ("nmos", "tap dummy ref_source vbp_sink vbpc_sink amplifier_tail dummy tap"
