@@ -26,13 +26,13 @@ Xvbpc_sink_cascode vbpc vcm vbpc_tail vss sg13_hv_nmos w=16u l=1u as=5.44p ad=5.
 * The level below the unit cascodes' gate is a MOS overdrive, not an rppd drop, so the PMOS
 * mirror drains follow the MOS corner. A resistor here let the output stage's diode
 * cascodes leave saturation at ff with wcs resistors.
-Xvbpc_diode vbpc vbpc vdd vdd sg13_hv_pmos w=2u l=1.6u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 1.25, set at ff 85 C, where the PMOS window is 66 mV wide
+Xvbpc_diode vbpc vbpc vdd vdd sg13_hv_pmos w=4.6u l=3.2u as=1.564p ad=1.564p ps=9.88u pd=9.88u $ W/L 1.44 set at ff 85 C, where the PMOS window is 66 mV wide; 15 um2 for 1.2 mV of vth sigma
 
 * make vbnc from a long diode
 Xvbnc_source vbnc_drain vbp vdd vdd sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ unit, 10 uA
 Xvbnc_cascode vbnc vbpc vbnc_drain vdd sg13_hv_pmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ two units, for the unit's headroom
 * long diode, as for vbpc
-Xvbnc_diode vbnc vbnc vss vss sg13_hv_nmos w=2u l=2.65u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 0.75, set at ff 85 C, where the NMOS window is 32 mV wide
+Xvbnc_diode vbnc vbnc vss vss sg13_hv_nmos w=4u l=5.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 0.74 set at ff 85 C, where the NMOS window is 32 mV wide; 22 um2 for 1.5 mV of vth sigma
 
 * start cascodes from zero
 * With vbnc at 0 V every NMOS cascode on it is off and the bench current lifts vbn; this device then pulls vbnc up. At rest vbn is 0.3 V below vbnc and it is off.

@@ -274,11 +274,11 @@ The first version of the wide-line spacing measurement checked every shape of a 
 Headroom at the crossings
 -------------------------
 
-With the drawn core, headroom met its row at the three sign-off corners but gave 35.3 mV at ff_wcs (ff, 3.6 V, 85 C, wcs passives), at COA B's o4_ndiode_cascode. vbnc and vbpc were each a replica cascode diode on top of an rppd resistor carrying 10 uA, so the drain level of every mirror bottom followed the resistor corner, while the room of the output stage's diode cascodes, the diode unit's vgs less that level, follows the MOS corner. The crossing runs showed the window that keeps 100 mV on both sides: on the NMOS side it is 32 mV wide at ff and 85 C and sits near 0.36 V, and the wcs resistor put the mirror drains 79 mV above its middle. The PMOS diode cascodes gave 45.6 mV there as well (schematic).
+With the drawn core, headroom met its row at the three sign-off corners but gave 35.3 mV at ff_wcs (ff, 3.6 V, 85 C, wcs passives), at COA B's o4_ndiode_cascode. vbnc and vbpc were each a replica cascode diode on top of an rppd resistor carrying 10 uA, so the drain level of every mirror bottom followed the resistor corner, while the room of the output stage's diode cascodes, the diode unit's vgs less that level, follows the MOS corner. Schematic runs at the crossings showed the window that keeps 100 mV on both sides: on the NMOS side it is 32 mV wide at ff and 85 C and sits near 0.36 V, and the wcs resistor put the mirror drains 79 mV above its middle. The PMOS diode cascodes gave 45.6 mV there as well.
 
-Each bias is now one long diode-connected MOS at 10 uA, with no resistor: the mirror drain level is its vgs less the unit cascode's, a difference of two overdrives that moves with the MOS corner. The lengths were set on the schematic at ff and 85 C, the narrowest window, and the other points checked there before the extracted runs. The ports, the start-up device and the vcm gates of the vbp and vbpc sink cascodes are unchanged. The layout lost the eight rppd pieces of the two resistors; the diodes keep their places in the bias rows.
+Each bias is now one long diode-connected MOS at 10 uA, with no resistor: the mirror drain level is its vgs less the unit cascode's, a difference of two overdrives that moves with the MOS corner. A triode MOS in place of each resistor was not built, because the headroom row counts every conducting MOS and a device in triode fails it by itself. The diode sizes were set on the schematic at ff and 85 C, the narrowest window, and the other points checked there before each extracted run. The ports, the start-up device and the vcm gates of the vbp and vbpc sink cascodes are unchanged. The layout lost the eight rppd pieces of the two resistors; the diodes keep their places in the bias rows.
 
-Figures are from the core extracted in each run: ``make layout``, then ``signoff sim signoff/nitcur.toml headroom --corner C -j 2`` (ff 3.0 V 85 C is fast_hot at ``--at vdd=3.0``, ss 3.0 V 85 C is slow_cold at ``--at temp=85``) and ``signoff sim crossings/nitcur_crossings.toml headroom --corner C -j 2``. Start-up is ``signoff sim signoff/nitcur_core.toml startup``, its DC gain at tt, slow_cold and fast_hot.
+Figures are from the core extracted in each run: ``make layout``, then ``signoff sim signoff/nitcur.toml headroom --corner C -j 2`` (ff 3.0 V 85 C is fast_hot at ``--at vdd=3.0``, ss 3.0 V 85 C is slow_cold at ``--at temp=85``) and ``signoff sim crossings/nitcur_crossings.toml headroom --corner C -j 2``. Start-up is the DC gain of ``signoff sim signoff/nitcur_core.toml startup`` at tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ Figures are from the core extracted in each run: ``make layout``, then ``signoff
      - 108.7 mV, COA B's o4_ndiode_cascode
      - 57.0 deg
      - -55.7 dBc
-     - 0.99916, 0.99908, 0.99899
+     - not run
      - missed at ff_wcs
    * - vbnc from an NMOS diode 2 um / 2.65 um, vbpc from a PMOS diode 2 um / 1.6 um, both resistors gone
      - 111.8 mV, COA A's inn_return_diode
@@ -318,8 +318,22 @@ Figures are from the core extracted in each run: ``make layout``, then ``signoff
      - 57.0 deg
      - -56.2 dBc
      - 0.99928, 0.99930, 0.99920
+     - met
+   * - Both diodes longer for matching, NMOS 4 um / 5.4 um, PMOS 4.6 um / 3.2 um
+     - 113.5 mV, COA A's inn_return_diode
+     - 110.9 mV, COA A's inn_return_diode
+     - 114.2 mV, COA B's o4_ndiode_cascode
+     - 110.9 mV, COA A's inn_return_diode
+     - 114.2 mV, COA B's o4_ndiode_cascode
+     - 109.5 mV, COA B's o4_ndiode_cascode
+     - 127.6 mV, COA A's inn_return_diode
+     - 57.0 deg
+     - -56.2 dBc
+     - 0.99929, 0.99932, 0.99919
      - met, kept
 
-The least margin now falls at the cold corners on the transresistance return mirror and at the hot ff points on the output stage's diode cascode, because a difference of two overdrives rises with temperature while the window's middle falls by about 40 mV from -40 C to 85 C. The ss_bcs and slow_cold figures are equal and so are the fast_hot and ff_wcs figures: no resistor sets a bias level any more.
+The first diodes of 3 to 5 um2 left a vth sigma of 2.5 to 3 mV against a window of 25 to 32 mV at the hot ff points. About four times their area brings it to 1.2 mV (PMOS) and 1.5 mV (NMOS), and the longer channels moved vgs, so both W/L were set again: on the schematic the NMOS mirror drains now sit within 3 mV of the middle of the ff windows, and the PMOS side keeps 115 mV or more at every point.
 
-The other rows hold on the extracted core. loop_pm gives 61.7, 66.0 and 57.0 deg at tt, slow_cold and fast_hot. At tt the corner is 0.9208 MHz, the DC gain 0.99948 and the supply current 0.683 mA. hd3 at slow_cold gives a gain of 0.9906, and bias_loop_pm at fast_hot 76.5 deg. No run took ngspice's transient fallback. The core measures 338.2 x 314.6 um; DRC has no error, LVS matches and ``make rules`` finds no figure beyond its limit.
+The least margin now falls at the cold corners on the transresistance return mirror and at the hot ff points on the output stage's diode cascode, because a difference of two overdrives rises with temperature while the window's middle falls by about 40 mV from -40 C to 85 C (ss, schematic). The ss_bcs and slow_cold figures are equal and so are the fast_hot and ff_wcs figures: no resistor sets a cascode bias any more.
+
+The other rows hold on the extracted core of the kept design. loop_pm gives 61.7, 66.0 and 57.0 deg at tt, slow_cold and fast_hot. At tt the corner is 0.9208 MHz, the DC gain 0.99948 and the supply current 0.683 mA. hd3 at slow_cold gives a gain of 0.9907, and bias_loop_pm at fast_hot 76.5 deg. No run took ngspice's transient fallback. The core measures 338.2 x 314.6 um; DRC has no error, LVS matches and ``make rules`` finds no figure beyond its limit.
