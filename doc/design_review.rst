@@ -21,22 +21,22 @@ Review of the plan
      - With one CA for both COAs, loop A closes through o4 with four times the loop gain of loop B and crosses at 35 to 68 MHz, where the pole of the mixer's 2 pF against the COA input resistance costs phase. Its margin falls to 31 to 49 degrees.
      - serious
      - COA A has its own CA, five times that of COA B, and a large input bias (60 uA an input) for a low input resistance.
-     - Loop bench, pm_a_deg: 66.7 deg at tt, 70.4 deg at slow_cold, 62.8 deg at fast_hot, with loop A crossing at 7.7, 6.2 and 9.1 MHz (extracted). At the crossings loop A keeps 63.5 deg or more (``make crossings``, doc/crossings.rst). The input conductance of COA A at slow_cold has no bench of its own (open item input_conductance).
+     - Loop bench, pm_a_deg: 66.5 deg at tt, 70.2 deg at slow_cold, 62.7 deg at fast_hot, with loop A crossing at 7.8, 6.3 and 9.1 MHz (extracted). At the crossings loop A keeps 63.4 deg or more (``make crossings``, doc/crossings.rst). The input conductance of COA A at slow_cold has no bench of its own (open item input_conductance).
    * - 2
      - A loop bench that rebuilds the filter around the core would judge a copy, so a wire load or a swapped pair in the shipped top cell would not move the margin.
      - serious
      - The filter is nitcur_openloop with both feedback pairs brought out as ports, and nitcur_lpf only joins them. The loop bench probes the same cell.
-     - Loop bench on nitcur_openloop, pm_deg 61.9, 66.2 and 57.0 deg at tt, slow_cold and fast_hot (extracted). The planted fault that gives COA A the CA of COA B rebuilds the layout and fails loop_pm (-1.1 deg at fast_hot on its extraction).
+     - Loop bench on nitcur_openloop, pm_deg 61.7, 66.0 and 57.0 deg at tt, slow_cold and fast_hot (extracted). The planted fault that gives COA A the CA of COA B rebuilds the layout and fails loop_pm (0.9 deg at fast_hot on its extraction).
    * - 3
      - The offset budget left out terms. The output offset is i_osA + e4A + 4 e1A + 4 i_osB + 4 f1B + f4B + Vos_A/10k, where the loop fixes the total of the output it closes through but not the balance of its halves.
      - serious
      - All seven terms are budgeted together, with a low input bias in COA B and low quiescent current in the output halves.
-     - Offset bench, 30 samples at tt: 1.69 uA sigma on the extracted core, 1.58 uA on the schematic with the same seed, not met (open item). A run of mismatch in one device group at a time (outside CI, 16 samples a group, schematic) gave A o4 0.88, COA B's inn path 0.90, B o1 0.72, B o4 0.63, A inp path 0.49 and A o1 0.46 uA (Design failures, Output stage for linearity and matching).
+     - Offset bench, 30 samples at tt: 2.14 uA sigma on the extracted core, 1.64 uA on the schematic with the same seed, not met (open item). A run of mismatch in one device group at a time (outside CI, 16 samples a group, schematic) gave A o4 0.88, COA B's inn path 0.90, B o1 0.72, B o4 0.63, A inp path 0.49 and A o1 0.46 uA (Design failures, Output stage for linearity and matching).
    * - 4
      - Matching, loop bandwidth and unity gain pull against each other in the 1:4 arrays. Units large enough for the offset load each mirror gate with a pole inside the loops, and small units spread the 1:4 ratio.
      - serious
      - Unit area, quiescent current and overdrive of each array are chosen together, and the offset bench prints the DC gain of each sample.
-     - Offset bench: dc_gain sigma 1.34 % over the 30 samples on the extracted core, against 2.8 % on the first cut and 1 % aimed (open item gain_spread). Mirror-gate poles inside the loops are seen only through the loop bench's margins; no bench measures them one by one.
+     - Offset bench: dc_gain sigma 1.21 % pooled over four draws of 30 on the extracted core, against 2.8 % on the first cut and 1 % aimed (open item gain_spread). Mirror-gate poles inside the loops are seen only through the loop bench's margins; no bench measures them one by one.
    * - 5
      - A flat output noise of 15 pA/rtHz integrates to 21.2 nA from 1 kHz to 2 MHz, over the 20 nA stretch.
      - minor
@@ -46,17 +46,17 @@ Review of the plan
      - At wcs resistance and -40 C the ladder top swings by 0.81 V, and by 0.83 V at ss, 3.0 V and 85 C, close to the linear range of o1 of COA A at 3.0 V.
      - minor
      - o1 of COA A must be linear over vcm +/- 1.0 V at 3.0 V, and the crossing, 240 uA and overload runs check it.
-     - hd3 bench: -55.7 dBc and gain 0.9911 at slow_cold at 200 uA p-p (extracted). At 240 uA p-p and after a 300 uA p-p burst, the crossing runs give the figures in doc/crossings.rst.
+     - hd3 bench: -56.2 dBc and gain 0.9907 at slow_cold at 200 uA p-p (extracted). At 240 uA p-p and after a 300 uA p-p burst, the crossing runs give the figures in doc/crossings.rst.
    * - 7
      - Two figures of the plan were loose: the single-COA swing counts the 1 kOhm load in series with R1 and R2, and 60 dB of COA gain gives a DC gain error of about 0.13 %, not below 0.1 %.
      - minor
      - Both are stated in full in the plan.
-     - ac bench at tt: dc_gain 0.99958, an error of 0.04 % (extracted).
+     - ac bench at tt: dc_gain 0.99948, an error of 0.05 % (extracted).
    * - 8
      - Every row is judged on the schematic core. Once the core is drawn, the extracted capacitance at the mirror gates can cost several degrees of margin, while loop_pm still reads the schematic and the single row on the drawn core passes.
      - serious
      - Every transistor bench of ``nitcur.toml`` instances the nitcur_core netlist extracted from the drawn layout in the same CI run, and fails when it is missing. Only the filter passives, source and load stay schematic.
-     - Every row of ``nitcur.toml`` is judged on the extraction. It costs loop B 3.2 deg at tt and 3.7 deg at fast_hot against the schematic (61.9 and 57.0 deg against 65.1 and 60.7 deg). A run with the GDS removed fails every row with "there is no file build/layout/nitcur_core.gds".
+     - Every row of ``nitcur.toml`` is judged on the extraction. It costs loop B 3.2 deg at tt and 3.7 deg at fast_hot against the schematic (61.7 and 57.0 deg against 64.9 and 60.7 deg). A run with the GDS removed fails every row with "there is no file build/layout/nitcur_core.gds".
 
 Review of the first cut
 -----------------------
@@ -74,12 +74,12 @@ Review of the first cut
      - The first cut's 1.77 uA offset sigma was a low draw: 120 samples gave 2.01 uA. Six device groups carried 97 % of the variance, led by COA B's inn path and the o1 and o4 mirrors of both COAs, and the kit's 3 nm width and length draw added about 0.68 uA.
      - serious
      - The output units idle at 7.9 uA instead of 4.35 uA, CA rose to 7.2 pF and 1.44 pF, A o4 took twice the first cut's area and the other three arrays four times. Eight attempts are recorded in Design failures, Output stage for linearity and matching. The buffered gate drive was reviewed (third table) and not built.
-     - Offset bench at tt on the extracted core: 1.69 uA for signoff's own draw of 30 samples, 1.84 uA pooled over four draws of 30 (signoff's and --seed 1 to 3). On the schematic: 1.58 uA for the same seed, 1.73 uA over the same four draws. Not met (open item offset_sigma).
+     - Offset bench at tt on the extracted core: 2.14 uA for signoff's own draw of 30 samples, 1.98 uA pooled over four draws of 30 (signoff's and --seed 1 to 3). On the schematic: 1.64 uA for the same seed, 1.67 uA over the same four draws. Not met (open item offset_sigma).
    * - 10
      - The DC gain of the samples spread by 2.8 to 3.6 % sigma, so a 3-sigma part missed gain_corners' +/-5 %.
      - serious
      - As row 9: larger units in all four arrays.
-     - Offset bench, dc_gain per sample: 1.31 % pooled over the four draws on the extracted core and 1.28 % on the schematic, against 1 % aimed (open item gain_spread).
+     - Offset bench, dc_gain per sample: 1.21 % pooled over the four draws on the extracted core and 1.26 % on the schematic, against 1 % aimed (open item gain_spread).
    * - 11
      - .noise at tt gave 32.9 nA rms from 1 kHz to 2 MHz, against the 20 nA stretch row, led by COA B's transresistance mirrors and sinks.
      - minor
@@ -89,12 +89,12 @@ Review of the first cut
      - hd3 at slow_cold kept only 2.7 dB of margin (-47.7 dBc), because each loop leaves about 3 (Va3/Va1) / abs(T(100 kHz)) of node a's predistortion and each output unit swings from about 25 uA to nearly nothing.
      - serious
      - The output units' idle current went from 4.35 uA to 7.9 uA, with CA raised in proportion so that the crossovers stay put.
-     - hd3 bench: -55.7 dBc at slow_cold, -69.0 dBc at tt and -74.4 dBc at fast_hot (extracted; the schematic gives -55.8 dBc at slow_cold). Supply bench at tt: 0.678 mA.
+     - hd3 bench: -56.2 dBc at slow_cold, -68.3 dBc at tt and -74.4 dBc at fast_hot (extracted; the schematic gives -56.3 dBc at slow_cold). Supply bench at tt: 0.683 mA.
    * - 13
      - At fast_hot the mirror bottoms kept only 30 to 56 mV of vds - vdsat, because the cascode biases held the drains a fixed 0.35 V from the rails.
      - serious
-     - The transresistance stage's NMOS cascodes run at the output stage's current density, and the bias block's replicas and resistors centre the window of both stages.
-     - Headroom bench, a row of the project's own at 100 mV: 162.2 mV at tt, 200.2 mV at slow_cold and 114.3 mV at fast_hot (extracted), and 108.7 mV or more at the crossings (doc/crossings.rst). It is taken at rest; no run takes it at the signal peak.
+     - The transresistance stage's NMOS cascodes run at the output stage's current density, and vbnc and vbpc are each made by one long diode-connected MOS at 10 uA instead of a replica on an rppd resistor, so that the mirror drains follow the MOS corner. With the resistors, ff devices with wcs passives left 35.3 mV.
+     - Headroom bench, a row of the project's own at 100 mV: 113.5 mV at tt, 110.9 mV at slow_cold and 114.2 mV at fast_hot (extracted), and 101.5 mV or more at the crossings (doc/crossings.rst). It is taken at rest; no run takes it at the signal peak.
    * - 14
      - At 3.0 V with ss or cold devices, gmin and source stepping failed and every bench rested on ngspice's transient fallback.
      - serious
@@ -104,12 +104,12 @@ Review of the first cut
      - Start-up with a real reference was never shown: the supply bench ramped vdd while the reference sat on a fixed 3.3 V, and a 1 ms ramp at tt once stopped with "timestep too small".
      - serious
      - Every bench that ramps the supply ramps the reference source and the load's level with it.
-     - core_startup in ``signoff/nitcur_core.toml``, the drawn core alone powered up from 0 V: DC gain of the step 0.99946 at tt, 0.99952 at slow_cold and 0.99919 at fast_hot (extracted). The "timestep too small" stop was not seen again, and no fix for it is claimed.
+     - core_startup in ``signoff/nitcur_core.toml``, the drawn core alone powered up from 0 V: DC gain of the step 0.99929 at tt, 0.99932 at slow_cold and 0.99919 at fast_hot (extracted). The "timestep too small" stop was not seen again, and no fix for it is claimed.
    * - 16
      - The bias block's own loops (the vcg replica amplifier and the reference diode loop) had no stability run.
      - minor
      - Tian's probe in both loops, on the schematic and on the flat extracted core.
-     - bias_loops bench, a row of the project's own at 55 deg: the vcg loop keeps 77.8, 79.2 and 76.4 deg at tt, slow_cold and fast_hot, and the reference loop 90.0, 89.5 and 90.7 deg (extracted).
+     - bias_loops bench, a row of the project's own at 55 deg: the vcg loop keeps 77.9, 79.2 and 76.5 deg at tt, slow_cold and fast_hot, and the reference loop about 90.5 deg at each (extracted).
    * - 17
      - Three crafted inputs gave plausible figures: a sign-inverted loop read 231.9 deg of margin, a loop crossing unity three times read its first crossing, and an hd3 record read with the wrong frequency gave -234.8 dBc.
      - serious
@@ -119,7 +119,7 @@ Review of the first cut
      - Nothing was drawn, so no row had seen the core's layout.
      - serious
      - layout/core.py draws the core with the kit's cells; see row 8.
-     - ``signoff run signoff/nitcur_core.toml``: DRC without error, LVS matched, 110,918 um2. The planted layout fault (resistor pieces joined at the wrong ends) fails LVS.
+     - ``signoff run signoff/nitcur_core.toml``: DRC without error, LVS matched (141 devices), 106,419 um2. The planted layout fault (resistor pieces joined at the wrong ends) fails LVS.
 
 Review of the changed output stage
 ----------------------------------
@@ -159,7 +159,7 @@ The change under review buffered the gate buses of the loop-internal arrays (COA
      - Doubling the follower bias doubles each unit's idle current and its mismatch current: 1.09 uA of offset in the review's budget against 0.79 uA with the idle current held.
      - serious
      - The idle current went up by 1.8 times, not 2, as the trade between hd3 and offset allowed.
-     - Offset bench at tt, schematic: the doubled follower bias gave 2.89 uA over 60 samples; the kept design gives 1.73 uA over 120 samples (Design failures, Output stage for linearity and matching).
+     - Offset bench at tt, schematic: the doubled follower bias gave 2.89 uA over 60 samples; the kept design gives 1.67 uA over 120 samples (Design failures, Output stage for linearity and matching).
    * - 24
      - COA B's inn path needs nine times its area for the budget, which puts its mirror pole near 30 MHz, under three times loop B's crossover.
      - minor
@@ -169,7 +169,7 @@ The change under review buffered the gate buses of the loop-internal arrays (COA
      - COA A's o1 PMOS stack is about 55 mV short at the 100 uA peak at ss, 3.0 V, 85 C with the ladder top at vcm + 0.83 V.
      - minor
      - None: the o1 cascodes stay 32u/1u.
-     - Crossing runs at ss, 3.0 V, 85 C, wcs passives: hd3 -56.5 dBc at 240 uA p-p and -71.3 dBc at 200 uA p-p (doc/crossings.rst). The headroom at the signal peak has not been run.
+     - Crossing runs at ss, 3.0 V, 85 C, wcs passives: hd3 -56.3 dBc at 240 uA p-p and -69.1 dBc at 200 uA p-p (doc/crossings.rst). The headroom at the signal peak has not been run.
    * - 26
      - Gain sigma lands at about 1 % with no margin, and no item of the change acts on it.
      - minor

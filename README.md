@@ -25,43 +25,57 @@ Every figure below comes from the extracted core: the layout of nitcur_core (the
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | corner_typ, -3 dB corner | 0.8163 to 0.9977 MHz | 0.921 MHz | not a row there (0.764 MHz) | not a row there (1.134 MHz) | met |
-| corner_drift, from 25 C at -40 C and 85 C | -4 to +4 % | +0.63 %, -0.77 % | +0.65 %, -0.83 % | +0.57 %, -0.69 % | met |
-| dc_gain_typ, gain at 1 kHz | 0.98 to 1.02 | 0.99958 | not a row there | not a row there | met |
-| gain_corners, gain at 100 kHz, 200 uA p-p | 0.95 to 1.05 | 0.9936 | 0.9911 | 0.9952 | met |
-| hd3, 200 uA p-p at 100 kHz | -45 dBc or less | -69.0 dBc | -55.7 dBc | -74.4 dBc | met |
-| loop_pm, lesser of loops A and B | 55 deg or more | 61.9 deg | 66.2 deg | 57.0 deg | met |
-| offset_sigma, 30 mismatch samples | 1.0 uA or less | 1.69 uA | not a row there | not a row there | not met, pending |
-| offset_sigma_stretch (stretch) | 0.5 uA or less | 1.69 uA | not a row there | not a row there | not met, gates nothing |
-| supply_current, without the reference | 1.2 mA or less | 0.678 mA | not a row there | not a row there | met |
-| core_startup, drawn core from 0 V, DC step | 0.95 to 1.05 | 0.99946 | 0.99952 | 0.99919 | met |
-| headroom, least vds - vdsat at rest (own row) | 100 mV or more | 162.2 mV | 200.2 mV | 114.3 mV | met |
-| bias_loop_pm, bias block's loops (own row) | 55 deg or more | 77.8 deg | 79.2 deg | 76.4 deg | met |
+| corner_drift, from 25 C at -40 C and 85 C | -4 to +4 % | +0.62 %, -0.77 % | +0.65 %, -0.83 % | +0.56 %, -0.69 % | met |
+| dc_gain_typ, gain at 1 kHz | 0.98 to 1.02 | 0.99948 | not a row there | not a row there | met |
+| gain_corners, gain at 100 kHz, 200 uA p-p | 0.95 to 1.05 | 0.9933 | 0.9907 | 0.9952 | met |
+| hd3, 200 uA p-p at 100 kHz | -45 dBc or less | -68.3 dBc | -56.2 dBc | -74.4 dBc | met |
+| loop_pm, lesser of loops A and B | 55 deg or more | 61.7 deg | 66.0 deg | 57.0 deg | met |
+| offset_sigma, 30 mismatch samples | 1.0 uA or less | 2.14 uA | not a row there | not a row there | not met, pending |
+| offset_sigma_stretch (stretch) | 0.5 uA or less | 2.14 uA | not a row there | not a row there | not met, gates nothing |
+| supply_current, without the reference | 1.2 mA or less | 0.683 mA | not a row there | not a row there | met |
+| core_startup, drawn core from 0 V, DC step | 0.95 to 1.05 | 0.99929 | 0.99932 | 0.99919 | met |
+| headroom, least vds - vdsat at rest (own row) | 100 mV or more | 113.5 mV | 110.9 mV | 114.2 mV | met |
+| bias_loop_pm, bias block's loops (own row) | 55 deg or more | 77.9 deg | 79.2 deg | 76.5 deg | met |
 | model_corner, model against transistors | -3 to +3 % | not built | not built | not built | pending |
 | noise_stretch, model (.noise estimate) | 20 nA rms or less | not built | not built | not built | stretch, not built |
 
-The corner at slow_cold and fast_hot is the drift bench's figure at that corner's own temperature. The loop bench also gives each loop's crossover: loop A at 7.7, 6.2 and 9.1 MHz and loop B at 7.2, 6.0 and 8.2 MHz at tt, slow_cold and fast_hot; loop B is the lesser margin at every corner. At tt the supply bench gives 0.418 mA for COA A and 0.185 mA for COA B, each measured stand-alone in its rest configuration.
+The corner at slow_cold and fast_hot is the drift bench's figure at that corner's own temperature. The loop bench also gives each loop's crossover: loop A at 7.8, 6.3 and 9.1 MHz and loop B at 7.3, 6.1 and 8.2 MHz at tt, slow_cold and fast_hot; loop B is the lesser margin at every corner. At tt the supply bench gives 0.421 mA for COA A and 0.186 mA for COA B, each measured stand-alone in its rest configuration.
 
 The offset bench also prints the DC gain of each sample. Magic extracts each finger as a device of its own with its own mismatch draw, so the extracted core and the schematic do not draw the same samples:
 
 | Offset bench at tt, 30 samples a draw | Extracted core | Schematic |
 |---|---|---|
-| offset sigma, signoff's own draw | 1.69 uA | 1.58 uA |
-| offset sigma, pooled over four draws (signoff's and --seed 1 to 3, 120 samples) | 1.84 uA | 1.73 uA |
-| dc_gain sigma, pooled likewise | 1.31 % | 1.28 % |
+| offset sigma, signoff's own draw (`signoff run`) | 2.14 uA | 1.64 uA |
+| offset sigma, pooled over four draws (that one and `signoff sim ... offset --samples 30 --seed 1` to `3`, 120 samples) | 1.98 uA | 1.67 uA |
+| dc_gain sigma, pooled likewise | 1.21 % | 1.26 % |
+
+The extracted core's pooled figure lies 19 % above the schematic's, about twice the spread expected between two sets of 120 samples; the cause was not isolated.
 
 Where the schematic (`signoff sim signoff/nitcur.toml BENCH --schematic`, without wire loads) differs from the extracted core by more than 1 %, it gives:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| loop_pm | 65.1 deg | 68.8 deg | 60.7 deg |
-| headroom | 164.2 mV | 199.6 mV | 115.8 mV |
-| corner_drift at -40 C and 85 C | +0.63 %, -0.78 % | +0.66 %, -0.84 % | +0.58 %, -0.71 % |
+| loop_pm | 64.9 deg | 68.6 deg | 60.7 deg |
+| corner_drift at -40 C and 85 C | +0.63 %, -0.78 % | +0.66 %, -0.84 % | +0.57 %, -0.70 % |
+
+The extraction costs loop B about 3 to 4 degrees, from the wiring capacitance that the schematic without wire loads lacks.
 
 ## Crossings
 
 `make crossings` runs the shortest benches once at every crossing that the specification's ranges allow, on the extracted core, and writes `doc/crossings.rst` (a generated file) with every figure. It is not part of CI. The last run gave:
 
-@CROSSINGS_TABLE@
+| Crossing | -3 dB corner | loop_pm | hd3, gain at 200 uA p-p | Headroom | Bias loops | Stress at 240 uA p-p and after a 300 uA p-p burst |
+|---|---|---|---|---|---|---|
+| ss, 3.0 V, -40 C, wcs passives | 0.764 MHz | 66.0 deg | -56.2 dBc, 0.9907 | 110.9 mV | 79.2 deg | -52.6 dBc, gain 0.9900; recovered within one period |
+| ff, 3.0 V, 85 C, bcs passives | 1.135 MHz | 57.5 deg | -72.7 dBc, 0.9952 | 109.5 mV | 76.7 deg | not run |
+| ss, 3.0 V, 85 C, wcs passives | 0.753 MHz | 63.8 deg | -69.1 dBc, 0.9904 | 127.6 mV | 79.1 deg | -56.3 dBc, gain 0.9888; recovered within one period |
+| ff, 3.0 V, -40 C, bcs passives | 1.149 MHz | 59.7 deg | -64.4 dBc, 0.9953 | 101.5 mV | 76.8 deg | not run |
+| tt, 3.0 V, 27 C | 0.921 MHz | 62.0 deg | -66.8 dBc, 0.9932 | 112.3 mV | 78.0 deg | not run |
+| tt, 3.6 V, 27 C | 0.921 MHz | 61.4 deg | -69.7 dBc, 0.9933 | 114.5 mV | 77.8 deg | not run |
+| ss, 3.0 V, -40 C, bcs passives | 1.152 MHz | 61.5 deg | -57.4 dBc, 0.9954 | 110.9 mV | 77.4 deg | not run |
+| ff, 3.6 V, 85 C, wcs passives | 0.751 MHz | 62.0 deg | -72.7 dBc, 0.9903 | 114.2 mV | 78.3 deg | not run |
+
+Every crossing meets every row that holds at every corner, and the headroom row of the project's own; the least headroom, 101.5 mV, falls at ff, 3.0 V, -40 C. The stress runs are judged against the hd3 and gain rows as well, and the burst against a difference of 1 % from the steady state one period after it ends.
 
 ## Layout
 
@@ -76,10 +90,10 @@ Each device row has a channel above it, where every net of the row has its own M
 
 | Check (`signoff run signoff/nitcur_core.toml`) | Result |
 |---|---|
-| size | 338.2 x 327.9 um (nitcur_core.area_um2 = 110,918 um2) |
+| size | 338.2 x 314.6 um (nitcur_core.area_um2 = 106,419 um2) |
 | drc | no violation in the kit's deck |
-| lvs | 143 devices and 10 ports match, in the port order of the configuration |
-| pex | 3,693 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
+| lvs | 141 devices and 10 ports match, in the port order of the configuration |
+| pex | 3,594 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
 
 Two kit rules are also measured on the built GDS by the project's own script, `make rules` (`python3 layout/rules.py build/layout/nitcur_core.gds`), which `make test` runs:
 
@@ -113,14 +127,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today `sign
 
 | Item | Why it is open |
 |---|---|
-| nitcur:spec:offset_sigma | 1.69 uA on the extracted core against 1.0 uA; out of reach of the recorded attempts (Design failures, Output stage for linearity and matching) |
+| nitcur:spec:offset_sigma | 2.14 uA on the extracted core (1.98 uA over 120 samples) against 1.0 uA; out of reach of the recorded attempts (Design failures, Output stage for linearity and matching) |
 | nitcur:spec:model_corner | the model is not built |
 | model_bench, model_fault | the model bench and its planted fault come with the model |
 | datasheet | the datasheet comes with the model |
 | input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
-| gain_spread | the DC gain of the offset samples spreads by 1.31 % sigma against 1 % aimed |
+| gain_spread | the DC gain of the offset samples spreads by 1.21 % sigma against 1 % aimed |
 
-Three planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that `signoff` applies to a copy. The two circuit faults rebuild the layout from the patched schematic, so that the extracted core carries them: COA B with an o4 of three working units must fail dc_gain_typ (0.750 on its extraction), and COA A with the compensation capacitor of COA B must fail loop_pm (-1.1 deg at fast_hot). The layout fault, in `signoff/nitcur_core.toml`, joins the pieces of each resistor at the wrong ends, and LVS must fail.
+Three planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that `signoff` applies to a copy. The two circuit faults rebuild the layout from the patched schematic, so that the extracted core carries them: COA B with an o4 of three working units must fail dc_gain_typ (0.750 on its extraction), and COA A with the compensation capacitor of COA B must fail loop_pm (0.9 deg at fast_hot). The layout fault, in `signoff/nitcur_core.toml`, joins the pieces of each resistor at the wrong ends, and LVS must fail.
 
 ## Files
 
