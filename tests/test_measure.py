@@ -591,6 +591,10 @@ X1 inp_drain vcg inp vss sg13_hv_nmos w=24u l=1u
 .ends nitcur_tr
 """
 
+# The probes that every host gets before its end
+PROBES = ["vprobe_vcg vcg vcg_return dc 0 ac 0", "iprobe_vcg 0 vcg dc 0 ac 0",
+          "vprobe_reference vbn reference_return dc 0 ac 0", "iprobe_reference 0 vbn dc 0 ac 0"]
+
 
 def test_probe_breaks_each_loop_at_its_closing_gate():
     probed, host = bias_loops.break_loops(BIAS)
@@ -602,9 +606,7 @@ def test_probe_breaks_each_loop_at_its_closing_gate():
     assert "X9 vbp_tail vbn vss vss sg13_hv_nmos w=8u l=2u" in probed
     assert "X1 inp_drain vcg inp vss sg13_hv_nmos w=24u l=1u" in probed
     bias_end = probed.index(".ends nitcur_bias")
-    assert probed[bias_end - 4:bias_end] == [
-        "vprobe_vcg vcg vcg_return dc 0 ac 0", "iprobe_vcg 0 vcg dc 0 ac 0",
-        "vprobe_reference vbn reference_return dc 0 ac 0", "iprobe_reference 0 vbn dc 0 ac 0"]
+    assert probed[bias_end - 4:bias_end] == PROBES
 
 
 # An extracted core: flat, inner nets prefixed, fingers apart, drain and source either way
@@ -625,9 +627,7 @@ def test_probe_breaks_the_loops_of_an_extracted_core():
     assert probed[1].split()[2] == "reference_return"
     assert probed[2].split()[2] == "vcg_return" and probed[3].split()[2] == "vcg_return"
     assert probed[4].split()[2] == "vbn" and probed[5].split()[2] == "vcg"
-    assert probed[6:10] == [
-        "vprobe_vcg vcg vcg_return dc 0 ac 0", "iprobe_vcg 0 vcg dc 0 ac 0",
-        "vprobe_reference vbn reference_return dc 0 ac 0", "iprobe_reference 0 vbn dc 0 ac 0"]
+    assert probed[6:10] == PROBES
 
 
 def test_probe_fails_without_a_bias_host():

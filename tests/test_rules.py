@@ -14,7 +14,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT / "layout"))
 import rules  # noqa: E402
 
-METAL1, METAL2, TOPMETAL2 = (8, 0), (10, 0), (134, 0)
+METAL1, METAL2, METAL3, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (134, 0)
 
 
 # Helpers
@@ -108,54 +108,54 @@ def neighbours(layer, width, space, run=5.0, narrow=0.16):
     return [(layer, 0, 0, run, width), (layer, 0, width + space, run, width + space + narrow)]
 
 
-@pytest.mark.parametrize("space, inside", [(0.20, False), (0.25, True)])
-def test_space_beside_a_wide_metal1_line(tmp_path, space, inside):
-    path = write_layout(tmp_path / "m1.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
-                        + neighbours(METAL1, 0.4, space))
-    value = figure(path, "metal1_wide_space_um")
+def background():
+    """Return a tie and an N+ area away from the lines, so that LU.b has a figure."""
+    return tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
+
+
+# figure, layer, line width, neighbour width, run and space in um, and the rule's space
+SPACINGS = [
+    ("metal1_wide_space_um", METAL1, 0.4, 0.16, 5.0, 0.20, 0.22),
+    ("metal1_wide_space_um", METAL1, 0.4, 0.16, 5.0, 0.25, 0.22),
+    ("metal2_wide_space_um", METAL2, 0.5, 0.16, 5.0, 0.23, 0.24),
+    ("metal2_wide_space_um", METAL2, 0.5, 0.16, 5.0, 0.25, 0.24),
+    ("metal3_wide_space_um", METAL3, 0.5, 0.5, 5.0, 0.23, 0.24),
+    ("metal3_wide_space_um", METAL3, 0.5, 0.5, 5.0, 0.5, 0.24),
+    ("metal1_very_wide_space_um", METAL1, 11.0, 0.16, 12.0, 0.5, 0.6),
+    ("metal1_very_wide_space_um", METAL1, 11.0, 0.16, 12.0, 0.7, 0.6),
+    ("topmetal2_wide_space_um", TOPMETAL2, 6.0, 2.0, 60.0, 4.0, 5.0),
+    ("topmetal2_wide_space_um", TOPMETAL2, 6.0, 2.0, 60.0, 5.5, 5.0),
+]
+
+
+@pytest.mark.parametrize("name, layer, width, narrow, run, space, limit", SPACINGS)
+def test_space_beside_a_wide_line(tmp_path, name, layer, width, narrow, run, space, limit):
+    # On Metal3 both lines are wide, which a check of the layer against its wide part misses.
+    path = write_layout(tmp_path / "lines.gds",
+                        background() + neighbours(layer, width, space, run=run, narrow=narrow))
+    value = figure(path, name)
     assert value == pytest.approx(space, abs=1e-3)
-    assert (value >= 0.22) == inside
+    assert (value >= limit) == (space >= limit)
+    if layer != METAL1:
+        assert figure(path, "metal1_wide_space_um") is None
 
 
 def test_narrow_metal1_lines_have_no_wide_figure(tmp_path):
-    path = write_layout(tmp_path / "narrow.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
-                        + neighbours(METAL1, 0.28, 0.2))
+    path = write_layout(tmp_path / "narrow.gds", background() + neighbours(METAL1, 0.28, 0.2))
     assert figure(path, "metal1_wide_space_um") is None
 
 
 def test_short_run_has_no_wide_figure(tmp_path):
     boxes = [(METAL1, 0, 0, 5, 0.4), (METAL1, 4.2, 0.6, 9, 0.76)]
-    path = write_layout(tmp_path / "short.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
-                        + boxes)
+    path = write_layout(tmp_path / "short.gds", background() + boxes)
     assert figure(path, "metal1_wide_space_um") is None
 
 
-@pytest.mark.parametrize("space, inside", [(0.23, False), (0.25, True)])
-def test_space_beside_a_wide_metal2_line(tmp_path, space, inside):
-    path = write_layout(tmp_path / "m2.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
-                        + neighbours(METAL2, 0.5, space))
-    value = figure(path, "metal2_wide_space_um")
-    assert value == pytest.approx(space, abs=1e-3)
-    assert (value >= 0.24) == inside
-    assert figure(path, "metal1_wide_space_um") is None
-
-
-@pytest.mark.parametrize("space, inside", [(0.5, False), (0.7, True)])
-def test_space_beside_a_very_wide_metal1_line(tmp_path, space, inside):
-    path = write_layout(tmp_path / "m1f.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
-                        + neighbours(METAL1, 11.0, space, run=12.0))
-    value = figure(path, "metal1_very_wide_space_um")
-    assert value == pytest.approx(space, abs=1e-3)
-    assert (value >= 0.6) == inside
-
-
-@pytest.mark.parametrize("space, inside", [(4.0, False), (5.5, True)])
-def test_space_beside_a_wide_topmetal2_line(tmp_path, space, inside):
-    path = write_layout(tmp_path / "tm2.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
-                        + neighbours(TOPMETAL2, 6.0, space, run=60.0, narrow=2.0))
-    value = figure(path, "topmetal2_wide_space_um")
-    assert value == pytest.approx(space, abs=1e-3)
-    assert (value >= 5.0) == inside
+def test_narrow_stub_on_a_wide_line_is_no_space(tmp_path):
+    # a strap leaving a wide line touches it and is part of the same metal
+    boxes = [(METAL2, 0, 0, 5, 0.5), (METAL2, 2, 0.5, 2.2, 3)]
+    path = write_layout(tmp_path / "stub.gds", background() + boxes)
+    assert figure(path, "metal2_wide_space_um") is None
 
 
 # Command line
@@ -188,21 +188,3 @@ def test_command_fails_on_a_missing_cell(tmp_path, capsys):
     path = write_layout(tmp_path / "near.gds", tie(0, 0, 1, 1) + n_plus(10, 0, 19, 1))
     assert rules.main([path, "--cell", "nitcur_core"]) == 1
     assert "no cell 'nitcur_core'" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("space, inside", [(0.23, False), (0.5, True)])
-def test_space_between_two_wide_lines(tmp_path, space, inside):
-    metal3 = (30, 0)
-    path = write_layout(tmp_path / "m3.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
-                        + neighbours(metal3, 0.5, space, narrow=0.5))
-    value = figure(path, "metal3_wide_space_um")
-    assert value == pytest.approx(space, abs=1e-3)
-    assert (value >= 0.24) == inside
-
-
-def test_narrow_stub_on_a_wide_line_is_no_space(tmp_path):
-    # a strap leaving a wide line touches it and is part of the same metal
-    boxes = [(METAL2, 0, 0, 5, 0.5), (METAL2, 2, 0.5, 2.2, 3)]
-    path = write_layout(tmp_path / "stub.gds", tie(-30, 0, -29, 1) + n_plus(-28, 0, -27, 1)
-                        + boxes)
-    assert figure(path, "metal2_wide_space_um") is None
