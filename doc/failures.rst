@@ -342,3 +342,8 @@ The first diodes of 3 to 5 um2 left a vth sigma of 2.5 to 3 mV against a window 
 The least margin now falls at the cold corners on the transresistance return mirror and at the hot ff points on the output stage's diode cascode, because a difference of two overdrives rises with temperature while the window's middle falls by about 40 mV from -40 C to 85 C (ss, schematic). The ss_bcs and slow_cold figures are equal and so are the fast_hot and ff_wcs figures: no resistor sets a cascode bias any more.
 
 The other rows hold on the extracted core of the kept design. loop_pm gives 61.7, 66.0 and 57.0 deg at tt, slow_cold and fast_hot. At tt the corner is 0.9208 MHz, the DC gain 0.99948 and the supply current 0.683 mA. hd3 at slow_cold gives a gain of 0.9907, and bias_loop_pm at fast_hot 76.5 deg. No run took ngspice's transient fallback. The core measures 338.2 x 314.6 um; DRC has no error, LVS matches and ``make rules`` finds no figure beyond its limit.
+
+Circuit faults on the extracted core
+------------------------------------
+
+Once every row of ``signoff/nitcur.toml`` was judged on the extracted core, neither planted circuit fault was caught: ``signoff`` reported that no item of dc_gain_typ or loop_pm went from pass to fail. Both patches changed only the schematic, and the extracted core, drawn from the unpatched schematic, did not carry them. Each circuit fault now rebuilds the layout (``build = "make layout"``), which draws every device and connection from the patched schematic. The three-unit slip had been written as a copy of the output stage with the fourth o4 unit left out, which the layout's placement table cannot place; it is now a copy whose fourth o4 unit has its cascodes left on the rails, so the instance names stay and the drawn core carries three working units. On their extractions the faults give a DC gain of 0.750 at tt and a phase margin of 0.9 degrees at fast_hot.
