@@ -73,7 +73,7 @@ Review of the first cut
    * - 9
      - The first cut's 1.77 uA offset sigma was a low draw: 120 samples gave 2.01 uA. Six device groups carried 97 % of the variance, led by COA B's inn path and the o1 and o4 mirrors of both COAs, and the kit's 3 nm width and length draw added about 0.68 uA.
      - serious
-     - The output units idle at 7.9 uA instead of 4.35 uA, CA rose to 7.2 pF and 1.44 pF, A o4 took twice the first cut's area and the other three arrays four times. Eight attempts are recorded in Design failures, Output stage for linearity and matching. The buffered gate drive was reviewed (third table) and not built.
+     - The output units idle at 7.9 uA instead of 4.35 uA, CA rose to 7.2 pF and 1.44 pF, A o4 took twice the first cut's area and the other three arrays four times. Eight attempts are recorded in Design failures, Output stage for linearity and matching. The buffered gate drive was not built, for the findings in the third table.
      - Offset bench at tt on the extracted core: 2.14 uA for signoff's own draw of 30 samples, 1.98 uA pooled over four draws of 30 (signoff's and --seed 1 to 3). On the schematic: 1.64 uA for the same seed, 1.67 uA over the same four draws. Not met (open item offset_sigma).
    * - 10
      - The DC gain of the samples spread by 2.8 to 3.6 % sigma, so a 3-sigma part missed gain_corners' +/-5 %.

@@ -251,14 +251,20 @@ wrdata run2.txt probe_v probe_i
     assert figures(out)["pm_a_deg"] == pytest.approx(loop.margin(), abs=0.5)
 
 
-def test_loop_margin_is_the_lesser_in_either_order(tmp_path, capsys):
-    low, high = AmplifierLoop(pole2=1e6), AmplifierLoop(pole2=5e6)
+def write_probe_runs(tmp_path, loops):
+    """Write both probe runs of each named loop; return {name: [run 1 path, run 2 path]}."""
     paths = {}
-    for name, loop in (("low", low), ("high", high)):
+    for name, loop in loops:
         v1, i1, v2, i2 = loop.runs(GRID)
         paths[name] = [write_wrdata(tmp_path / f"{name}{run}.txt", "frequency", GRID,
                                     probe_v=v, probe_i=i)
                        for run, (v, i) in ((1, (v1, i1)), (2, (v2, i2)))]
+    return paths
+
+
+def test_loop_margin_is_the_lesser_in_either_order(tmp_path, capsys):
+    low, high = AmplifierLoop(pole2=1e6), AmplifierLoop(pole2=5e6)
+    paths = write_probe_runs(tmp_path, (("low", low), ("high", high)))
     assert high.margin() - low.margin() > 10
     for first, second in (("low", "high"), ("high", "low")):
         code, out, err = run_main(["loop", *paths[first], *paths[second]], capsys)
@@ -273,12 +279,7 @@ def test_loop_margin_is_the_lesser_in_either_order(tmp_path, capsys):
 @pytest.mark.parametrize("order", [1, -1])
 def test_named_loops_take_the_least_margin_in_either_order(tmp_path, order):
     low, high = AmplifierLoop(pole2=1e6), AmplifierLoop(pole2=5e6)
-    runs = {}
-    for name, loop in (("low", low), ("high", high))[::order]:
-        v1, i1, v2, i2 = loop.runs(GRID)
-        runs[name] = [write_wrdata(tmp_path / f"{name}{run}.txt", "frequency", GRID,
-                                   probe_v=v, probe_i=i)
-                      for run, (v, i) in ((1, (v1, i1)), (2, (v2, i2)))]
+    runs = write_probe_runs(tmp_path, (("low", low), ("high", high))[::order])
     result = measure.measure_named_loops(runs)
     assert result["pm_low_deg"] == pytest.approx(low.margin(), abs=0.5)
     assert result["pm_high_deg"] == pytest.approx(high.margin(), abs=0.5)
@@ -287,12 +288,7 @@ def test_named_loops_take_the_least_margin_in_either_order(tmp_path, order):
 
 def test_a_loop_below_unity_gets_its_peak_and_no_margin(tmp_path):
     stable, weak = AmplifierLoop(), AmplifierLoop(gain=0.5)
-    runs = {}
-    for name, loop in (("stable", stable), ("weak", weak)):
-        v1, i1, v2, i2 = loop.runs(GRID)
-        runs[name] = [write_wrdata(tmp_path / f"{name}{run}.txt", "frequency", GRID,
-                                   probe_v=v, probe_i=i)
-                      for run, (v, i) in ((1, (v1, i1)), (2, (v2, i2)))]
+    runs = write_probe_runs(tmp_path, (("stable", stable), ("weak", weak)))
     result = measure.measure_named_loops(runs)
     peak = max(abs(weak.loop_gain(GRID)))
     assert result["peak_weak_db"] == pytest.approx(20 * math.log10(peak), abs=0.01)

@@ -39,7 +39,7 @@ Every figure below comes from the extracted core: the layout of nitcur_core (the
 | model_corner, model against transistors | -3 to +3 % | not built | not built | not built | pending |
 | noise_stretch, model (.noise estimate) | 20 nA rms or less | not built | not built | not built | stretch, not built |
 
-The corner at slow_cold and fast_hot is the drift bench's figure at that corner's own temperature. The loop bench also gives each loop's crossover: loop A at 7.8, 6.3 and 9.1 MHz and loop B at 7.3, 6.1 and 8.2 MHz at tt, slow_cold and fast_hot; loop B is the lesser margin at every corner. At tt the supply bench gives 0.421 mA for COA A and 0.186 mA for COA B, each measured stand-alone in its rest configuration.
+The corner at slow_cold and fast_hot is the drift bench's figure at that corner's own temperature. The loop bench also gives each loop's crossover: loop A at 7.8, 6.3 and 9.1 MHz and loop B at 7.3, 6.1 and 8.2 MHz at tt, slow_cold and fast_hot; loop B is the lesser margin at every corner. At tt the supply bench also gives 0.421 mA for COA A and 0.186 mA for COA B, each measured stand-alone in its rest configuration; those two copies are the schematic blocks without wire loads, not the extracted core.
 
 The offset bench also prints the DC gain of each sample. Magic extracts each finger as a device of its own with its own mismatch draw, so the extracted core and the schematic do not draw the same samples:
 
