@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit rules signoff response layout layout-picture crossings
+.PHONY: test unit rules signoff response layout layout-picture crossings datasheet
 
 # run the unit tests, measure the drawn core, then sign-off on every configuration
 test: unit rules signoff
@@ -22,6 +22,10 @@ signoff: layout
 response:
 	signoff sim signoff/nitcur.toml ac --corner tt
 	$(PYTHON) -m nitcur.plot response build/signoff/nitcur.sim.ac/spec/ac/tt/ac.txt doc/response.png
+
+# write the datasheet's table, the README's results and the plots from the folders of make signoff
+datasheet:
+	$(PYTHON) -m nitcur.datasheet
 
 # draw the core into build/layout/nitcur_core.gds
 layout:
