@@ -347,3 +347,17 @@ Circuit faults on the extracted core
 ------------------------------------
 
 Once every row of ``signoff/nitcur.toml`` was judged on the extracted core, neither planted circuit fault was caught: ``signoff`` reported that no item of dc_gain_typ or loop_pm went from pass to fail. Both patches changed only the schematic, and the extracted core, drawn from the unpatched schematic, did not carry them. Each circuit fault now rebuilds the layout (``build = "make layout"``), which draws every device and connection from the patched schematic. The three-unit slip had been written as a copy of the output stage with the fourth o4 unit left out, which the layout's placement table cannot place; it is now a copy whose fourth o4 unit has its cascodes left on the rails, so the instance names stay and the drawn core carries three working units. On their extractions the faults give a DC gain of 0.750 at tt and a phase margin of 0.9 degrees at fast_hot.
+
+Model stopband above 5 MHz
+--------------------------
+
+The first model held each COA as its gain K(s) with two poles, its input resistance and the admittances of o1 and o4, around the ladder, the source and the load. Its -3 dB corner lay within 0.2 % of the transistors' at every corner, but its stopband fell far below theirs: at tt it gave -31.6 dB at 10 MHz, -57.3 dB at 20 MHz and -102 dB at 50 MHz, where the extracted core gives -28.6, -34.1 and -49.4 dB. Neither the measured K(s) tables in place of the two-pole fit nor a coupling from the ladder top into COA B's output closed the gap.
+
+The cause was found by shorting the ladder top to ground in a copy of the filter deck (tt, extracted core, outside CI): the output still reached -29.4 dB at 10 MHz and -33.4 dB at 20 MHz, so above 5 MHz the signal goes around the ladder, not through it. The block run that injects into COA A showed the path. Both COAs' common-gate inputs take their gate from the one vcg net, and above 5 MHz vcg follows COA A's input by about 15 %, so that COA B's open input follows it by 12 to 13 %. In the filter that voltage drives a current through R2 into COA B, and COA B passes it to the load four times over.
+
+The model gained this coupling as a term of its own, taken from the same block run: the part of COA A's input voltage that stands in series with COA B's input, and a current into COA B's node a. The stopband at tt is now -30.1 dB at 10 MHz and -50.7 dB at 50 MHz in the model, against -28.6 and -49.4 dB on the extracted core, and the corner did not move by more than 0.06 %. A vcg of its own for each COA, or more decoupling on it, would lower the stopband floor; neither was built, because no row of the specification holds the stopband.
+
+Model noise
+-----------
+
+The first model referred each COA's noise to its input as a current, measured with the input open, and gave 31.2 nA from 1 kHz to 2 MHz at tt against 34.0 nA from the .noise run of the whole filter (both .noise estimates, extracted core). The model fell short from 300 kHz up, by about 10 pA/rtHz at the output near 1 MHz. A current measured with the input open leaves out the noise voltage in series with the input, which drives a current only through a finite source impedance: the mixer's 10 kOhm for COA A, and R2 with the ladder for COA B. Both COAs' inputs carry about 43 nV/rtHz of it, mostly from vcg and the common-gate devices. The block runs now also take the noise at each open input pin, and the model puts it in series with each input: 33.3 nA against 34.0 nA at tt.
