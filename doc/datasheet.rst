@@ -88,6 +88,39 @@ Connect the mixer's output current to in and the next stage's input to out. The 
 
 The filter starts from a supply ramp from 0 V with the reference ramping alongside. It needs no enable or start-up pulse.
 
+The model
+---------
+
+The Python model (``nitcur/model.py``) explains the figures of the table from a few named terms, and you can use it to see what moves them. It solves the closed filter's five nodes (in, top, middle, inb, out) at each frequency, with each COA as these terms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Meaning
+   * - K(s) = K0 / ((1 + s/2 pi fp)(1 + s/2 pi f2))
+     - open-loop current gain of one unit output (o1); o4 gives -4 K(s)
+   * - K0 = RA gm
+     - RA is the resistance of node a, gm the mean gm of the output stage's two input devices
+   * - fp = 1 / (2 pi RA CA)
+     - dominant pole, set by the compensation capacitor CA
+   * - f2
+     - second pole, the excess phase of K at the loop's crossover from the mirrors and the output stage
+   * - ratio
+     - o4 over o1, the 1:4 ratio of the arrays
+   * - r_in
+     - input resistance of the common-gate input
+   * - ro1, ro4
+     - output resistance and capacitance of o1 and o4
+   * - noise current and voltage
+     - input-referred noise, a white part with a flicker corner, as a current across the input and a voltage in series with it
+   * - vcg coupling
+     - the part of COA A's input voltage that appears in series with COA B's input through the shared vcg, and a current into COA B's node a
+
+The ladder, the source (10 kOhm rppd with 2 pF) and the load (1 kOhm rppd to vdd/2) enter at their values at the corner, with their own noise and the wiring on each node. Every term is measured at the same corner by the model bench, in block runs of the extracted core through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``: each COA closed around its own fed-back output with an ideal current source at its input, each passive driven alone, and the filter's AC and .noise in the same command. No term is typed in.
+
+In normal operation the model says this. The DC gain error is about 0.05 % at tt: 1/(4 K_A) + 1/K_B gives 0.02 %, and the rest comes from the two arrays' ratios and from the output resistance of COA A's o1 against the 30 kOhm of the ladder. The corner sits within 0.2 % of the ideal H(s), but the phase at the corner lags the ideal by about 13 degrees, because each COA follows only up to its loop's crossover (loop A through o4 at four times K_A's bandwidth, loop B through o1). The input impedance of about 90 Ohm at 1 MHz is r_in divided by the loop gain of loop A, which falls with frequency, so it is inductive. Above about 5 MHz the stopband no longer follows the ladder: COA B's input follows COA A's by about 13 % through vcg, and that voltage drives a current through R2 into COA B. The output noise is led by COA B's input noise current, which counts four times at the output, then COA A's, then the input noise voltages of both COAs against the source and the ladder.
+
 Electrical characteristics
 --------------------------
 
@@ -140,7 +173,6 @@ Every line of the table comes from ``signoff run signoff/nitcur.toml`` and ``sig
 These were not part of the sign-off runs:
 
 - The crossings of the specification's ranges (fast and hot at low supply, slow and cold, passives against transistors) ran once outside CI by ``make crossings``, and their table is in the crossing runs document.
-- The input conductance of COA A and the poles of the mirror gates against each loop's crossover have no bench of their own.
 - Noise is a .noise estimate. No transient noise was simulated.
 - The output offset sigma misses the specification's 1 uA on the extracted core, and is on the list of open items with its recorded attempts. The stretch rows are printed and gate nothing.
 - The fourth-order cascade and the I/Q pair are later work.
