@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit rules signoff response layout layout-picture crossings
+.PHONY: test unit rules signoff response layout layout-picture crossings sweeps
 
 # run the unit tests, measure the drawn core, then sign-off on every configuration
 test: unit rules signoff
@@ -38,3 +38,7 @@ layout-picture: layout
 # run the shortest benches once at every crossing, outside CI, and write their table
 crossings:
 	$(PYTHON) -m nitcur.crossings -j 4 --report doc/crossings.rst
+
+# run the amplitude model and the hd3 bench at each corner, outside CI, and write their table
+sweeps: layout
+	$(PYTHON) -m nitcur.amplitude -j 2 --report doc/amplitude.rst --image doc/hd3_amplitude.png

@@ -347,3 +347,10 @@ Circuit faults on the extracted core
 ------------------------------------
 
 Once every row of ``signoff/nitcur.toml`` was judged on the extracted core, neither planted circuit fault was caught: ``signoff`` reported that no item of dc_gain_typ or loop_pm went from pass to fail. Both patches changed only the schematic, and the extracted core, drawn from the unpatched schematic, did not carry them. Each circuit fault now rebuilds the layout (``build = "make layout"``), which draws every device and connection from the patched schematic. The three-unit slip had been written as a copy of the output stage with the fourth o4 unit left out, which the layout's placement table cannot place; it is now a copy whose fourth o4 unit has its cascodes left on the rails, so the instance names stay and the drawn core carries three working units. On their extractions the faults give a DC gain of 0.750 at tt and a phase margin of 0.9 degrees at fast_hot.
+
+Amplitude model with its free outputs held
+------------------------------------------
+
+The first cut of the amplitude model (``make sweeps``) took each output stage's transfer from a DC sweep with the free outputs, o1 of COA A and o4 of COA B, held at vdd/2, and a linear RA. At tt on the extracted core it gave -73.9 dBc and a gain of 0.9939 at 200 uA p-p, against -68.3 dBc and 0.9933 from the hd3 bench, so it missed the transistors by 5.6 dB. The static curve of the transresistance stage in place of RA moved the figure by less than 0.2 dB, and the capacitance at node a, from AC runs at seven drive levels outside CI, changes by 0.05 % (COA A) and 0.25 % (COA B) over the swing, so neither is the cause.
+
+The cause is o1 of COA A, which lies outside both loops and drives the ladder's top, which swings about 0.75 V at 200 uA p-p. Its output conductance rises with its current: a DC sweep outside CI with oa1 held 0.8 V above and below vdd/2 moved the o1 current by about 170 nA at 40 uA, against 3 nA at rest, and the product of current and swing makes a third harmonic. The block run now sweeps COA A at five levels of oa1 from -1.2 V to +1.2 V about vdd/2, and COA B at three levels of ob4 from -0.3 V to +0.3 V, and the model reads each free output from that surface at the swing of the ladder's top and of the load. With it the model gives -68.4 dBc and 0.9932 at tt. Most of the change comes from COA A alone (-68.8 dBc with only COA A's surface).

@@ -40,6 +40,9 @@ RECOVERY_LIMIT = 1.0
 class Job:
     """One bench at one crossing."""
 
+    config = CONFIG
+    build = "crossings"
+
     def __init__(self, crossing, corner, bench, settings, stress=""):
         self.crossing, self.corner, self.bench = crossing, corner, bench
         self.settings, self.stress = settings, stress
@@ -48,10 +51,10 @@ class Job:
     @property
     def folder(self):
         words = [self.corner, self.bench] + [f"{k}{v}" for k, v in sorted(self.settings.items())]
-        return ROOT / "build" / "crossings" / "_".join(words).replace(".", "p")
+        return ROOT / "build" / self.build / "_".join(words).replace(".", "p")
 
     def command(self):
-        command = ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner,
+        command = ["signoff", "sim", self.config, self.bench, "--corner", self.corner,
                    "-j", "1", "--out", str(self.folder)]
         for name, value in self.settings.items():
             command += ["--at", f"{name}={value}"]

@@ -38,6 +38,30 @@ def plot_response(path, image, label):
     print(f"wrote {image}")
 
 
+def plot_amplitude(curves, points, image):
+    """Plot HD3 against peak-to-peak amplitude: model curves and transistor points.
+
+    curves maps a label to (amplitudes in A, hd3 in dBc); points maps a label
+    to (amplitude, hd3) of one transistor run, drawn in the curve's colour.
+    """
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    for (label, (amplitudes, hd3)), colour in zip(curves.items(), plt.cm.tab10.colors):
+        axes.plot(np.asarray(amplitudes) * 1e6, hd3, color=colour, marker=".",
+                  label=f"model, {label}")
+        if label in points:
+            amplitude, value = points[label]
+            axes.plot(amplitude * 1e6, value, color=colour, marker="x", markersize=8,
+                      linestyle="none", label=f"transistors, {label}")
+    axes.set_xlabel("input amplitude (uA p-p)")
+    axes.set_ylabel("HD3 at 100 kHz (dBc)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(loc="lower right", fontsize=7)
+    figure.tight_layout()
+    figure.savefig(image)
+    plt.close(figure)
+    print(f"wrote {image}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nitcur.plot",
                                      description="Plot Nitcur bench results.")
