@@ -42,11 +42,22 @@ class Run(crossings.Job):
                     self.figures[name] = float(value)
                 except ValueError:
                     self.error = f"unparsed figure '{line}' in {log.relative_to(ROOT)}"
+        missing = [name for name in NEEDED if name not in self.figures]
+        if missing and not self.error:
+            self.error = (f"no {missing[0]} in {log.relative_to(ROOT)}, which ends "
+                          f"'{log.read_text().strip().splitlines()[-1]}'")
         return self
 
 
 def label(amplitude, suffix=""):
     return f"{round(amplitude * 1e6)}u{suffix}"
+
+
+# Figures of the sweeps bench that the table reads
+NEEDED = ["ra_a_mohm", "ra_b_mohm", "ca_a_pf", "ca_b_pf", "k_a", "k_b", "loop_a_100k",
+          "loop_b_100k"] + [f"{kind}_{label(amplitude, suffix)}{unit}"
+                            for amplitude in sweeps.AMPLITUDES for suffix in ("", "_held")
+                            for kind, unit in (("hd3", "_dbc"), ("gain", ""))]
 
 
 def model_rows(run):
@@ -89,6 +100,8 @@ def write_report(runs, path):
     ]
     for corner in CORNERS:
         model, bench = runs[corner, "sweeps"], runs[corner, "hd3"]
+        if bench.error or not {"hd3_dbc", "gain_100k"} <= set(bench.figures):
+            bench.error = bench.error or "no hd3_dbc or gain_100k in its summary"
         if model.error or bench.error:
             lines += [f"   * - {corner}", f"     - did not run: {model.error or bench.error}",
                       "     -", "     -", "     -", "     -"]

@@ -50,7 +50,7 @@ MEASURED_PERIODS = 4
 
 # Degree of the polynomial through each swept transfer, and the largest residual
 # accepted, as a fraction of the swept current's span
-FIT_DEGREE = 11
+FIT_DEGREE = 15
 FIT_TOLERANCE = 1e-4
 
 # Sweep points on either side of rest over which a slope is taken

@@ -77,6 +77,20 @@ The extraction costs loop B about 3 to 4 degrees, from the wiring capacitance th
 
 Every crossing meets every row that holds at every corner, and the headroom row of the project's own; the least headroom, 101.5 mV, falls at ff, 3.0 V, -40 C. The stress runs are judged against the hd3 and gain rows as well, and the burst against a difference of 1 % from the steady state one period after it ends.
 
+## Amplitude sweeps
+
+The Python model of the whole filter carries the long amplitude sweeps. `python3 -m nitcur.sweeps` is a command bench: in one ngspice run of the core it closes each COA's loop, sweeps a DC current into its input at several levels of its free output (o1 of COA A from -1.2 to +1.2 V about vdd/2, o4 of COA B from -0.3 to +0.3 V), and takes RA and CA from an AC run of node a, and the ladder, source and load values from test copies of their kit devices. The model then integrates node a of each COA (CA dv_a/dt = i_e - v_a/RA), the ladder, the source and the load over seven periods of 100 kHz, and takes HD3 and gain by FFT over the last four. `make sweeps` runs it with the hd3 bench at tt, slow_cold and fast_hot on the extracted core and writes `doc/amplitude.rst` and `doc/hd3_amplitude.png` (generated files). It is not part of CI and takes about 6 minutes. The last run gave, at 200 uA p-p:
+
+| Corner | HD3, model | HD3, transistors | Gain, model | Gain, transistors |
+|---|---|---|---|---|
+| tt | -68.4 dBc | -68.3 dBc | 0.9932 | 0.9933 |
+| slow_cold | -54.9 dBc | -56.2 dBc | 0.9897 | 0.9907 |
+| fast_hot | -73.7 dBc | -74.4 dBc | 0.9952 | 0.9952 |
+
+![HD3 against amplitude](doc/hd3_amplitude.png)
+
+Above 200 uA p-p the model reads high. At tt the hd3 bench at six amplitudes (`signoff sim signoff/nitcur.toml hd3 --corner tt --at amplitude=25u,50u,75u,100u,125u,150u`, peak values) gave -92.3, -83.8, -80.5, -68.3, -60.2 and -53.6 dBc from 50 to 300 uA p-p, where the model gives -92.0, -82.8, -80.1, -68.4, -58.8 and -51.0 dBc. The model takes each free output's swing as quasi-static, and its surface through five levels is the likely limit at the largest swings. A model held at vdd/2, without the surfaces, misses by 5.6 dB at tt (Design failures, Amplitude model with its free outputs held).
+
 ## Layout
 
 ![Layout of the drawn core](doc/layout.png)
@@ -141,11 +155,12 @@ Three planted faults are `[[fault]]` entries, each a patch under `tests/faults/`
 | Path | Contents |
 |---|---|
 | `circuits/` | one block a file: nitcur_bias, nitcur_tr, nitcur_out, nitcur_coa (with the sizings nitcur_coa_a and nitcur_coa_b), nitcur_core, nitcur_openloop, nitcur_lpf |
-| `benches/` | ngspice decks: ac, drift, loop, offset, hd3, supply, headroom, bias_loops, startup, overload, and the shared source, load and reference in `fixture.sp` |
-| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT, headroom, overload recovery), the bias-loop probe, the crossing runs and the plot |
+| `benches/` | ngspice decks: ac, drift, loop, offset, hd3, supply, headroom, bias_loops, startup, overload, the amplitude model's block runs (sweeps), and the shared source, load and reference in `fixture.sp` |
+| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT, headroom, overload recovery), the bias-loop probe, the crossing runs, the amplitude model and its runs, and the plots |
 | `tests/` | unit tests of the measurements and of the rule measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the filter (kind models) and of the drawn core (kind analog), the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing runs, with the corners where the passives cross the transistors |
+| `sweeps/` | the configuration of the amplitude model's runs, which adds the model bench to the filter's |
 | `layout/` | the script that draws the core, the one that pictures it, and the measurement of two kit rules |
 | `doc/` | the design review tables, the notes on design failures, the crossing table and the plots |
 
