@@ -361,3 +361,10 @@ Model noise
 -----------
 
 The first model referred each COA's noise to its input as a current, measured with the input open, and gave 31.2 nA from 1 kHz to 2 MHz at tt against 34.0 nA from the .noise run of the whole filter (both .noise estimates, extracted core). The model fell short from 300 kHz up, by about 10 pA/rtHz at the output near 1 MHz. A current measured with the input open leaves out the noise voltage in series with the input, which drives a current only through a finite source impedance: the mixer's 10 kOhm for COA A, and R2 with the ladder for COA B. Both COAs' inputs carry about 43 nV/rtHz of it, mostly from vcg and the common-gate devices. The block runs now also take the noise at each open input pin, and the model puts it in series with each input: 33.3 nA against 34.0 nA at tt.
+
+Amplitude model with its free outputs held
+------------------------------------------
+
+The first cut of the amplitude model (``make sweeps``) took each output stage's transfer from a DC sweep with the free outputs, o1 of COA A and o4 of COA B, held at vdd/2, and a linear RA. At tt on the extracted core it gave -73.9 dBc and a gain of 0.9939 at 200 uA p-p, against -68.3 dBc and 0.9933 from the hd3 bench, so it missed the transistors by 5.6 dB. The static curve of the transresistance stage in place of RA moved the figure by less than 0.2 dB, and the capacitance at node a, from AC runs at seven drive levels outside CI, changes by 0.05 % (COA A) and 0.25 % (COA B) over the swing, so neither is the cause.
+
+The cause is o1 of COA A, which lies outside both loops and drives the ladder's top, which swings about 0.75 V at 200 uA p-p. Its output conductance rises with its current: a DC sweep outside CI with oa1 held 0.8 V above and below vdd/2 moved the o1 current by about 170 nA at 40 uA, against 3 nA at rest, and the product of current and swing makes a third harmonic. The block run now sweeps COA A at five levels of oa1 from -1.2 V to +1.2 V about vdd/2, and COA B at three levels of ob4 from -0.3 V to +0.3 V, and the model reads each free output from that surface at the swing of the ladder's top and of the load. With it the model gives -68.4 dBc and 0.9932 at tt. Most of the change comes from COA A alone (-68.8 dBc with only COA A's surface).
