@@ -82,6 +82,12 @@ The extraction costs loop B about 3 to 4 degrees, from the wiring capacitance th
 
 Every crossing meets every row that holds at every corner, and the headroom row of the project's own; the least headroom, 101.5 mV, falls at ff, 3.0 V, -40 C. The stress runs are judged against the hd3 and gain rows as well, and the burst against a difference of 1 % from the steady state one period after it ends.
 
+## Model
+
+The Python model of the filter's errors and noise (`nitcur/model.py`) solves the closed filter's five nodes with each COA as its open-loop current gain K(s) = K0 / ((1 + s/2 pi fp)(1 + s/2 pi f2)), where K0 = RA gm and fp = 1/(2 pi RA CA), its input resistance, the admittances of o1 and o4, the 1:4 ratio of each array, its input noise as a current and a voltage, and the coupling of COA A's input into COA B through the shared vcg. The ladder, source and load enter at their values at the corner. The Nitcur datasheet lists each term and what it explains.
+
+The model bench (`python3 -m nitcur.model_bench`, bench `model` of `signoff/nitcur.toml`) takes every term at each corner from block runs of the core extracted in the same CI run, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: each COA closed around its own fed-back output with an ideal current source at its input, driven in turn at its input, its fed-back output and its free output, its .noise with the input open, and each passive of the filter driven alone. It runs the filter's AC and .noise in the same command and prints the model's figures beside the transistors'. Two rows judge it: model_corner (the model's -3 dB corner within 3 % of the transistors') and noise_stretch (the model's output noise from 1 kHz to 2 MHz, a .noise estimate). A row of the project's own, input_conductance, holds COA A's input conductance at 1 mS or more, from the same block run. Its output offset without mismatch, -0.0786 uA at tt, equals the offset bench's nominal run (`signoff sim signoff/nitcur.toml offset --corner tt --samples 0`, extracted core, -0.0786 uA).
+
 ## Amplitude sweeps
 
 The Python model of the whole filter carries the long amplitude sweeps. `python3 -m nitcur.sweeps` is a command bench: in one ngspice run of the core it closes each COA's loop, sweeps a DC current into its input at several levels of its free output (o1 of COA A from -1.2 to +1.2 V about vdd/2, o4 of COA B from -0.3 to +0.3 V), and takes RA and CA from an AC run of node a, and the ladder, source and load values from test copies of their kit devices. The model then integrates node a of each COA (CA dv_a/dt = i_e - v_a/RA), the ladder, the source and the load over seven periods of 100 kHz, and takes HD3 and gain by FFT over the last four. `make sweeps` runs it with the hd3 bench at tt, slow_cold and fast_hot on the extracted core and writes `doc/amplitude.rst` and `doc/hd3_amplitude.png` (generated files). It is not part of CI and takes about 6 minutes. The last run gave, at 200 uA p-p:
@@ -159,7 +165,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today `sign
 | input_conductance | the input conductance of COA A and the mirror-gate poles have no bench of their own |
 | gain_spread | the DC gain of the offset samples spreads by 1.21 % sigma against 1 % aimed |
 
-Three planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that `signoff` applies to a copy. The two circuit faults rebuild the layout from the patched schematic, so that the extracted core carries them: COA B with an o4 of three working units must fail dc_gain_typ (0.750 on its extraction), and COA A with the compensation capacitor of COA B must fail loop_pm (0.9 deg at fast_hot). The layout fault, in `signoff/nitcur_core.toml`, joins the pieces of each resistor at the wrong ends, and LVS must fail.
+Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that `signoff` applies to a copy. The two faults in the core rebuild the layout from the patched schematic, so that the extracted core carries them: COA B with an o4 of three working units must fail dc_gain_typ (0.750 on its extraction), and COA A with the compensation capacitor of COA B must fail loop_pm (0.9 deg at fast_hot). The fault that moves the model draws R2 with the length of R1: the model bench's corner (model.f3db_mhz) moves with the transistors' from 0.920 to 0.596 MHz at tt, and corner_typ must fail. The layout fault, in `signoff/nitcur_core.toml`, joins the pieces of each resistor at the wrong ends, and LVS must fail.
 
 ## Files
 
