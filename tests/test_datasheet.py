@@ -15,6 +15,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 # import the package from this checkout
 sys.path.insert(0, str(ROOT))
 from nitcur import datasheet  # noqa: E402
+from test_measure import write_wrdata as write_ngspice_table  # noqa: E402
 
 SAMPLES_SEED = 5
 GRID = np.logspace(3, 8, 5 * 20 + 1)
@@ -52,18 +53,8 @@ def write_log(folder, figures, name="run.log"):
 
 
 def write_wrdata(path, **vectors):
-    """Write vectors against GRID as ngspice wrdata does; a complex vector takes two columns."""
-    names, columns = ["frequency"], [GRID]
-    for name, vector in vectors.items():
-        if np.iscomplexobj(vector):
-            names += [name, name]
-            columns += [vector.real, vector.imag]
-        else:
-            names.append(name)
-            columns.append(vector)
-    lines = [" ".join(names)] + [" ".join(f"{value:.8e}" for value in row)
-                                 for row in np.column_stack(columns)]
-    path.write_text("\n".join(lines) + "\n")
+    """Write vectors against GRID as ngspice wrdata does."""
+    write_ngspice_table(path, "frequency", GRID, **vectors)
 
 
 def biquad(frequency):
