@@ -159,7 +159,7 @@ Every plot is written by ``make datasheet`` from the same sign-off folders as th
 
 .. figure:: hd3_amplitude.png
 
-   HD3 against input amplitude from the model's long sweep (model), written by its own make target.
+   HD3 at 100 kHz against input amplitude from 50 to 300 uA p-p at tt, slow_cold and fast_hot: the amplitude model (model, from block runs of the extracted core) and the hd3 bench at 200 uA p-p (extracted core), written by ``make sweeps``, which also writes the amplitude sweeps document with every figure.
 
 .. figure:: layout.png
 
@@ -173,6 +173,8 @@ Every line of the table comes from ``signoff run signoff/nitcur.toml`` and ``sig
 These were not part of the sign-off runs:
 
 - The crossings of the specification's ranges (fast and hot at low supply, slow and cold, passives against transistors) ran once outside CI by ``make crossings``, and their table is in the crossing runs document.
-- Noise is a .noise estimate. No transient noise was simulated.
+- HD3 and gain against amplitude come from the amplitude model, run once outside CI by ``make sweeps`` at the three corners. The transistors were run at 200 uA p-p at every corner, where the model lies within 1.3 dB of them, and at six amplitudes at tt alone, where the model reads up to 2.6 dB high above 200 uA p-p.
+- Noise is a .noise estimate, from the model and from the .noise run of the whole filter. No transient noise was simulated. The model adds the noise of the two COAs and of the passives as uncorrelated and lies within 2 % of the whole filter's .noise at tt.
+- The model's stopband above 5 MHz rests on the measured vcg coupling. Between 10 and 300 MHz its gain lies within 4 dB of the extracted core's at tt, and above about 20 MHz the two phases part.
 - The output offset sigma misses the specification's 1 uA on the extracted core, and is on the list of open items with its recorded attempts. The stretch rows are printed and gate nothing.
 - The fourth-order cascade and the I/Q pair are later work.

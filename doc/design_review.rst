@@ -21,7 +21,7 @@ Review of the plan
      - With one CA for both COAs, loop A closes through o4 with four times the loop gain of loop B and crosses at 35 to 68 MHz, where the pole of the mixer's 2 pF against the COA input resistance costs phase. Its margin falls to 31 to 49 degrees.
      - serious
      - COA A has its own CA, five times that of COA B, and a large input bias (60 uA an input) for a low input resistance.
-     - Loop bench, pm_a_deg: 66.5 deg at tt, 70.2 deg at slow_cold, 62.7 deg at fast_hot, with loop A crossing at 7.8, 6.3 and 9.1 MHz (extracted). At the crossings loop A keeps 63.4 deg or more (``make crossings``, doc/crossings.rst). The input conductance of COA A at slow_cold has no bench of its own (open item input_conductance).
+     - Loop bench, pm_a_deg: 66.5 deg at tt, 70.2 deg at slow_cold, 62.7 deg at fast_hot, with loop A crossing at 7.8, 6.3 and 9.1 MHz (extracted). At the crossings loop A keeps 63.4 deg or more (``make crossings``, doc/crossings.rst). COA A's input conductance, from the model bench's block run, is 1.26, 1.36 and 1.17 mS at tt, slow_cold and fast_hot (row input_conductance of the project's own, extracted core).
    * - 2
      - A loop bench that rebuilds the filter around the core would judge a copy, so a wire load or a swapped pair in the shipped top cell would not move the margin.
      - serious
@@ -36,12 +36,12 @@ Review of the plan
      - Matching, loop bandwidth and unity gain pull against each other in the 1:4 arrays. Units large enough for the offset load each mirror gate with a pole inside the loops, and small units spread the 1:4 ratio.
      - serious
      - Unit area, quiescent current and overdrive of each array are chosen together, and the offset bench prints the DC gain of each sample.
-     - Offset bench: dc_gain sigma 1.21 % pooled over four draws of 30 on the extracted core, against 2.8 % on the first cut and 1 % aimed (open item gain_spread). Mirror-gate poles inside the loops are seen only through the loop bench's margins; no bench measures them one by one.
+     - Offset bench: dc_gain sigma 1.21 % pooled over four draws of 30 on the extracted core, against 2.8 % on the first cut and 1 % aimed (open item gain_spread). The model bench gives each COA's second pole, which stands for the excess phase of the mirror gates and the output stage at its loop's crossover: COA A 27.4, 26.9 and 26.9 MHz, 3.0 to 4.3 times loop A's crossover, and COA B 17.5, 18.2 and 16.0 MHz at tt, slow_cold and fast_hot, only 1.9 to 3.0 times loop B's, short of the three times that the plan aimed at; loop B keeps 57.0 deg at fast_hot.
    * - 5
      - A flat output noise of 15 pA/rtHz integrates to 21.2 nA from 1 kHz to 2 MHz, over the 20 nA stretch.
      - minor
      - The flat density is budgeted at 13.9 pA/rtHz or less.
-     - Not run yet: the model bench and its .noise run are not built (open item model_bench).
+     - Model bench, noise_na (a .noise estimate): 33.3, 28.7 and 37.0 nA at tt, slow_cold and fast_hot, against 34.0, 29.4 and 37.6 nA from the .noise run of the whole filter in the same command (extracted core). The stretch row noise_stretch is missed. The model puts COA B's input noise current first, then COA A's, then both input noise voltages, and the passives at about 4 nA.
    * - 6
      - At wcs resistance and -40 C the ladder top swings by 0.81 V, and by 0.83 V at ss, 3.0 V and 85 C, close to the linear range of o1 of COA A at 3.0 V.
      - minor
@@ -84,7 +84,7 @@ Review of the first cut
      - .noise at tt gave 32.9 nA rms from 1 kHz to 2 MHz, against the 20 nA stretch row, led by COA B's transresistance mirrors and sinks.
      - minor
      - None in this stage.
-     - Not run: the model bench and its .noise run are not built (open item model_bench).
+     - Model bench, as row 5: 33.3 nA at tt on the extracted core, flicker-led below about 80 kHz and then flat near 20 pA/rtHz at the output, led by COA B's input noise current.
    * - 12
      - hd3 at slow_cold kept only 2.7 dB of margin (-47.7 dBc), because each loop leaves about 3 (Va3/Va1) / abs(T(100 kHz)) of node a's predistortion and each output unit swings from about 25 uA to nearly nothing.
      - serious
