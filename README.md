@@ -204,7 +204,7 @@ The test command, which `.ci/run` calls after installing what it needs, runs the
 
     make test
 
-A whole run of `.ci/run` on a clean clone, with an empty HOME and nothing beside it, took 6 minutes on 8 cores, with the Python packages already in pip's cache: about 4 minutes for `signoff/nitcur.toml` with its 30 mismatch samples and two planted faults, and 2 minutes for `signoff/nitcur_core.toml`.
+A whole run of `.ci/run` on a clean clone, with an empty HOME and nothing beside it, took 7 minutes on 8 cores, with the Python packages already in pip's cache: half a minute for the unit tests, about 5 minutes for `signoff/nitcur.toml` with its 30 mismatch samples, the model bench and three planted faults, and 2 minutes for `signoff/nitcur_core.toml`.
 
 ## Sign-off
 
