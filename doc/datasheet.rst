@@ -86,7 +86,7 @@ Return the mixer's common mode to vcm through a buffer, not to a level of its ow
 
 Connect the mixer's output current to in and the next stage's input to out. The output current is the input current filtered, with the same sign at DC. The next stage must present a low impedance near vdd/2, because the o4 output of COA B has a finite output resistance (listed below) and loses gain into a high-impedance load.
 
-The filter starts from a supply ramp from 0 V with the reference ramping alongside. It needs no enable or start-up pulse.
+The filter starts from a supply ramp from 0 V with the reference ramping alongside. It needs no enable or start-up pulse. On a 1 ms ramp its output has come within 0.5 uA of its rest by the time the supply passes 2.1 to 2.4 V over the three corners (start-up bench, extracted core, listed below), below the 3.0 V minimum, so it is ready as soon as the supply is. No faster ramp was run.
 
 The model
 ---------

@@ -146,6 +146,8 @@ EXTRAS = [
     Extra("Output noise, 1 kHz to 2 MHz", "nitcur:model.filter_noise_na", "nA rms"),
     Extra("Supply current of COA A, stand-alone copy at rest", "nitcur:supply.idle_a_ma", "mA"),
     Extra("Supply current of COA B, stand-alone copy at rest", "nitcur:supply.idle_b_ma", "mA"),
+    Extra("Supply at which the output has settled, 1 ms ramp from 0 V",
+          "nitcur_core:startup.settled_vdd", "V"),
     Extra("Area of the drawn core", "nitcur_core:nitcur_core.area_um2", "um2"),
     Extra("Wiring capacitance of the drawn core", "nitcur_core:nitcur_core.wiring_fF", "fF"),
 ]

@@ -118,8 +118,10 @@ def write_benches(configuration):
         bench, quantity = figure.split(".")
         if name == configuration.name and not extra.statistic and quantity not in datasheet.SIZES:
             benches.setdefault(bench, {})[quantity] = index
-    for name in datasheet.MODEL_SOURCES:
-        benches["model"].setdefault(name, len(benches["model"]))
+    filter_configuration = configuration.name == datasheet.FILTER
+    if filter_configuration:
+        for name in datasheet.MODEL_SOURCES:
+            benches["model"].setdefault(name, len(benches["model"]))
 
     # write every figure of a bench at each of its corners
     for bench, names in benches.items():
@@ -127,6 +129,8 @@ def write_benches(configuration):
             folder = configuration.folder / "spec" / bench / corner
             write_log(folder, {name: corner_value(index, corner) for name, index in names.items()},
                       "command.log" if bench == "model" else "run.log")
+    if not filter_configuration:
+        return
 
     # write the model's wrdata files
     gain = biquad(GRID)
@@ -157,8 +161,7 @@ def project(tmp_path):
             continue
         configuration = configuration_of(path, signoff)
         write_values(configuration)
-        if configuration.name == datasheet.FILTER:
-            write_benches(configuration)
+        write_benches(configuration)
     (tmp_path / "README.md").write_text(
         README.format(start=datasheet.README_START, end=datasheet.README_END))
     for image in datasheet.SHOWN:

@@ -95,6 +95,7 @@ The figures come from the runs `signoff run signoff/nitcur.toml` (SIGNOFF OPEN) 
 | Output noise, 1 kHz to 2 MHz | nA rms | none | 29.37 | 33.96 | 37.58 | no row | extracted core, .noise estimate | signoff run signoff/nitcur.toml, bench model |
 | Supply current of COA A, stand-alone copy at rest | mA | none | tt only | 0.4213 | tt only | no row | schematic | signoff run signoff/nitcur.toml, bench supply |
 | Supply current of COA B, stand-alone copy at rest | mA | none | tt only | 0.1863 | tt only | no row | schematic | signoff run signoff/nitcur.toml, bench supply |
+| Supply at which the output has settled, 1 ms ramp from 0 V | V | none | 2.145 | 2.275 | 2.406 | no row | extracted core | signoff run signoff/nitcur_core.toml, bench startup |
 | Area of the drawn core | um2 | none | no corner | 106,419 | no corner | no row | drawn core | signoff run signoff/nitcur_core.toml, check lvs |
 | Wiring capacitance of the drawn core | fF | none | no corner | 3,594 | no corner | no row | drawn core | signoff run signoff/nitcur_core.toml, check pex |
 
