@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "sweeps/nitcur_sweeps.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
-# Amplitude at which the model meets the transistor hd3 bench, peak to peak
+# Amplitude at which the model meets the transistor hd3 bench, peak to peak, and the
+# bench's setting of its peak amplitude, so that the point is placed where the bench ran
 BENCH_AMPLITUDE = 200e-6
+BENCH_SETTING = f"amplitude={BENCH_AMPLITUDE / 2 * 1e6:g}u"
 
 
 class Run(crossings.Job):
@@ -20,8 +22,8 @@ class Run(crossings.Job):
 
     build = "sweeps"
 
-    def __init__(self, corner, bench, config):
-        super().__init__(corner, corner, bench, {})
+    def __init__(self, corner, bench, config, settings=None):
+        super().__init__(corner, corner, bench, settings or {})
         self.config = config
 
     def run(self):
@@ -80,7 +82,8 @@ def write_report(runs, path):
         "",
         "The model ran from the block runs of the extracted core at each corner",
         f"(``signoff sim {CONFIG} sweeps --corner C``), and the transistors from",
-        "``signoff sim signoff/nitcur.toml hd3 --corner C``, on the same extracted core.",
+        f"``signoff sim signoff/nitcur.toml hd3 --corner C --at {BENCH_SETTING}``, on the same",
+        "extracted core.",
         "Amplitudes are peak to peak at 100 kHz. The held model keeps the free outputs",
         "(o1 of COA A, o4 of COA B) at vdd/2 and RA linear.",
         "",
@@ -154,9 +157,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # run the model and the bench at each corner
-    benches = {"sweeps": CONFIG, "hd3": "signoff/nitcur.toml"}
-    runs = {(corner, bench): Run(corner, bench, config) for corner in CORNERS
-            for bench, config in benches.items()}
+    amplitude = dict([BENCH_SETTING.split("=")])
+    benches = {"sweeps": (CONFIG, {}), "hd3": ("signoff/nitcur.toml", amplitude)}
+    runs = {(corner, bench): Run(corner, bench, config, settings) for corner in CORNERS
+            for bench, (config, settings) in benches.items()}
     print(f"amplitude: {len(runs)} runs, {arguments.jobs} at a time", flush=True)
     with ThreadPoolExecutor(arguments.jobs) as pool:
         for count, run in enumerate(pool.map(Run.run, runs.values()), 1):
