@@ -20,6 +20,14 @@ OFF_CURRENT = 1e-9
 # Operating-point quantities that the headroom needs of every MOS
 HEADROOM_QUANTITIES = ("vds", "vdss", "ids")
 
+# Share of its current at rest below which a MOS at a signal peak is left out
+# At a peak each class-AB array turns one half off: that half's diode, diode cascode,
+# units, unit cascodes and driver fall to 3 to 40 % of their idle current (the most at
+# fast_hot), while every other MOS keeps 90 % or more. The off half's diode cascode
+# leaves saturation as its current falls (to -130 mV at fast_hot on the landed core),
+# which passes almost nothing to the output; hd3 and the gain rows judge that half.
+PEAK_OFF_SHARE = 0.5
+
 
 class MeasureError(Exception):
     """A bench file or a response from which no figure can be taken."""
@@ -432,15 +440,15 @@ def read_devices(path):
     return devices
 
 
-def saturation_margins(devices):
-    """Return {device: (vds - vdsat, vds, vdsat)} of every MOS that conducts.
+def mos_values(devices):
+    """Return {device: {quantity: number}} of HEADROOM_QUANTITIES for every MOS.
 
     A MOS is a device that reports all of HEADROOM_QUANTITIES as numbers (PSP
     gives vds and vdss of either polarity as positive when the device is
     forward biased). A device that reports none of them is some other element and is
-    skipped, as is a MOS below OFF_CURRENT, such as a start-up device at rest.
+    skipped.
     """
-    margins = {}
+    mos = {}
     for name, quantities in devices.items():
         # skip other elements
         present = [quantity for quantity in HEADROOM_QUANTITIES
@@ -461,14 +469,44 @@ def saturation_margins(devices):
                     f"{name}: {quantity} '{quantities[quantity]}' is not a number") from None
             if not math.isfinite(values[quantity]):
                 raise MeasureError(f"{name}: {quantity} is not a finite number")
+        mos[name] = values
+    return mos
 
-        # skip devices that are off
-        if abs(values["ids"]) < OFF_CURRENT:
-            continue
-        margins[name] = (values["vds"] - values["vdss"], values["vds"], values["vdss"])
+
+def saturation_margins(devices):
+    """Return {device: (vds - vdsat, vds, vdsat)} of every MOS that conducts.
+
+    A MOS below OFF_CURRENT, such as a start-up device at rest, is skipped.
+    """
+    margins = {name: (values["vds"] - values["vdss"], values["vds"], values["vdss"])
+               for name, values in mos_values(devices).items()
+               if abs(values["ids"]) >= OFF_CURRENT}
     if not margins:
         raise MeasureError("no conducting MOS in the listing")
     return margins
+
+
+def peak_margins(rest_devices, peak_devices):
+    """Return the margins at a peak of every MOS that conducts at rest, and the names left out.
+
+    A MOS that carries less than PEAK_OFF_SHARE of its current at rest is the
+    off side of a class-AB pair and is left out.
+    """
+    rest, peak = mos_values(rest_devices), mos_values(peak_devices)
+    margins, left_out = {}, []
+    for name, at_rest in rest.items():
+        if abs(at_rest["ids"]) < OFF_CURRENT:
+            continue
+        if name not in peak:
+            raise MeasureError(f"{name} conducts at rest but is not in the listing at the peak")
+        values = peak[name]
+        if abs(values["ids"]) < PEAK_OFF_SHARE * abs(at_rest["ids"]):
+            left_out.append(name)
+            continue
+        margins[name] = (values["vds"] - values["vdss"], values["vds"], values["vdss"])
+    if not margins:
+        raise MeasureError("no MOS conducts at the peak")
+    return margins, left_out
 
 
 # Subcommands
@@ -587,18 +625,42 @@ def measure_recovery(path, frequency, burst_end):
             table["time"], table["iout"], frequency, burst_end)}
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-def measure_headroom(path):
-    """Return the least saturation margin in mV and the line that names its device."""
-    devices = read_devices(path)
-    try:
-        margins = saturation_margins(devices)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
+def least_margin(margins, where):
+    """Return the least margin in mV and the line that names its device."""
     device = min(margins, key=lambda name: margins[name][0])
     margin, vds, vdsat = margins[device]
-    note = (f"least margin of {len(margins)} conducting MOS: {device}, "
+    note = (f"least margin of {len(margins)} conducting MOS {where}: {device}, "
             f"vds {vds:.4f} V, vdsat {vdsat:.4f} V")
-    return {"margin_mv": margin * 1e3}, note
+    return margin * 1e3, note
+
+
+def measure_headroom(path, plus=None, minus=None):
+    """Return the least saturation margin in mV at rest, and at both peaks when their
+    listings are given, with the lines that name each device."""
+    devices = read_devices(path)
+    try:
+        margin, note = least_margin(saturation_margins(devices), "at rest")
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    figures, notes = {"margin_mv": margin}, [note]
+    if plus is None and minus is None:
+        return figures, notes
+    if plus is None or minus is None:
+        raise MeasureError("the peaks need both listings, at +100 uA and at -100 uA")
+
+    # take each peak against the rest
+    for name, peak_path, where in (("plus", plus, "at +100 uA"), ("minus", minus, "at -100 uA")):
+        try:
+            margins, left_out = peak_margins(devices, read_devices(peak_path))
+        except MeasureError as error:
+            raise MeasureError(f"{peak_path}: {error}") from None
+        figures[f"{name}_margin_mv"], note = least_margin(margins, where)
+        notes.append(note)
+        notes.append(f"left out {len(left_out)} MOS {where} that carry less than "
+                     f"{PEAK_OFF_SHARE:.0%} of their current at rest"
+                     + (f": {', '.join(sorted(left_out))}" if left_out else ""))
+    figures["peak_margin_mv"] = min(figures["plus_margin_mv"], figures["minus_margin_mv"])
+    return figures, notes
 
 
 def main(argv=None):
@@ -623,7 +685,9 @@ def main(argv=None):
     recovery.add_argument("--burst-end", type=float, required=True, metavar="SECONDS")
     headroom = commands.add_parser(
         "headroom", help="least vds - vdsat of every MOS in an ngspice 'show' listing")
-    headroom.add_argument("file")
+    headroom.add_argument("file", help="listing at rest")
+    headroom.add_argument("--plus", metavar="FILE", help="listing at +100 uA of DC input")
+    headroom.add_argument("--minus", metavar="FILE", help="listing at -100 uA of DC input")
     arguments = parser.parse_args(argv)
 
     # measure before printing anything
@@ -637,8 +701,7 @@ def main(argv=None):
             figures = measure_loops(
                 arguments.a_run1, arguments.a_run2, arguments.b_run1, arguments.b_run2)
         elif arguments.command == "headroom":
-            figures, note = measure_headroom(arguments.file)
-            notes.append(note)
+            figures, notes = measure_headroom(arguments.file, arguments.plus, arguments.minus)
         elif arguments.command == "hd3":
             figures = measure_hd3(arguments.file, arguments.frequency)
         else:

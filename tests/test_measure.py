@@ -440,6 +440,76 @@ def test_headroom_fails_on_a_missing_listing(tmp_path, capsys):
     assert code == 1 and out == "" and "no such file" in err
 
 
+# Headroom at the signal peaks
+
+# At rest every unit idles at 8 uA; at the peak the on side triples and the off side fades
+PEAK_REST = [mos("xon", 0.40, 0.20, ids=8e-6), mos("xoff", 0.40, 0.20, ids=8e-6),
+             mos("xbias", 0.45, 0.20, ids=10e-6), mos("xstart", 0.01, 0.12, ids=1e-20), RESISTOR]
+PEAK_HIGH = [mos("xon", 0.31, 0.25, ids=24e-6), mos("xoff", 0.02, 0.15, ids=2e-6),
+             mos("xbias", 0.45, 0.20, ids=10e-6), mos("xstart", 0.01, 0.12, ids=1e-20), RESISTOR]
+PEAK_LOW = [mos("xon", 0.38, 0.22, ids=5e-6), mos("xoff", 0.33, 0.25, ids=24e-6),
+            mos("xbias", 0.44, 0.20, ids=10e-6), mos("xstart", 0.01, 0.12, ids=1e-20), RESISTOR]
+
+
+def write_peaks(tmp_path, order=1):
+    """Write the three listings of the peak bench, each device list in the given order."""
+    return [write_listing(tmp_path / f"headroom{suffix}.txt", devices[::order])
+            for suffix, devices in (("", PEAK_REST), ("_plus", PEAK_HIGH), ("_minus", PEAK_LOW))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_peak_headroom_leaves_out_the_off_side(tmp_path, capsys, order):
+    rest, high, low = write_peaks(tmp_path, order)
+    code, out, err = run_main(["headroom", rest, "--plus", high, "--minus", low], capsys)
+    assert (code, err) == (0, "")
+    lines = out.splitlines()
+    notes, result = lines[:5], figures("\n".join(lines[5:]))
+    # xoff carries a quarter of its idle current at +100 uA, so its -130 mV does not count
+    assert result["margin_mv"] == pytest.approx(200.0, abs=1e-6)
+    assert result["plus_margin_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert result["minus_margin_mv"] == pytest.approx(80.0, abs=1e-6)
+    assert result["peak_margin_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert "at +100 uA: n.x1.xon.nsg13_hv_nmos" in notes[1]
+    assert "left out 1 MOS at +100 uA" in notes[2] and "xoff" in notes[2]
+    assert "at -100 uA: n.x1.xoff.nsg13_hv_nmos" in notes[3]
+    assert "left out 0 MOS at -100 uA" in notes[4]
+
+
+def test_peak_headroom_takes_the_lesser_peak_in_either_order(tmp_path, capsys):
+    rest, high, low = write_peaks(tmp_path)
+    code, out, err = run_main(["headroom", rest, "--plus", low, "--minus", high], capsys)
+    assert (code, err) == (0, "")
+    result = figures("\n".join(out.splitlines()[5:]))
+    assert (result["plus_margin_mv"], result["minus_margin_mv"]) == pytest.approx((80.0, 60.0))
+    assert result["peak_margin_mv"] == pytest.approx(60.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda high: high[1:], "n.x1.xon.nsg13_hv_nmos conducts at rest but is not in the listing"),
+    (lambda high: [mos("xon", 0.31, None, ids=24e-6)] + high[1:], "no value for vdss"),
+])
+def test_peak_headroom_fails_on_a_short_or_garbled_peak(tmp_path, capsys, change, message):
+    rest, _, low = write_peaks(tmp_path)
+    high = write_listing(tmp_path / "headroom_plus.txt", change(PEAK_HIGH))
+    code, out, err = run_main(["headroom", rest, "--plus", high, "--minus", low], capsys)
+    assert code == 1 and out == ""
+    assert message in err and str(high) in err
+
+
+def test_peak_headroom_needs_both_peaks(tmp_path, capsys):
+    rest, high, _ = write_peaks(tmp_path)
+    code, out, err = run_main(["headroom", rest, "--plus", high], capsys)
+    assert code == 1 and out == "" and "both listings" in err
+
+
+def test_peak_headroom_fails_on_a_garbled_listing_file(tmp_path, capsys):
+    rest, _, low = write_peaks(tmp_path)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("n.x1.xon.nsg13_hv_nmos:\n       vds  0.3 V\n")
+    code, out, err = run_main(["headroom", rest, "--plus", garbled, "--minus", low], capsys)
+    assert code == 1 and out == "" and "is not 'quantity value'" in err
+
+
 # Bad inputs
 
 
