@@ -56,33 +56,41 @@ save i(vmeter_a) i(vfeed_a) i(voutput_a) v(ina) v(oa4) v(xcore.xcoa_a_xcoa_a)
 + v(vcm) v(sense_a) v(sense_b)
 
 * inject current into each input
+* Node a is named node_a in the records, because its net's name differs between the
+* extracted core and the schematic.
 alter @isignal_a[acmag]=1
 ac dec 20 10 1g
-wrdata a_input.txt i(vmeter_a) i(vfeed_a) i(voutput_a) v(ina) v(oa4) v(xcore.xcoa_a_xcoa_a) i(voutput_b) i(vmeter_b) v(inb)
+let node_a = v(xcore.xcoa_a_xcoa_a)
+wrdata a_input.txt i(vmeter_a) i(vfeed_a) i(voutput_a) v(ina) v(oa4) node_a i(voutput_b) i(vmeter_b) v(inb)
 alter @isignal_a[acmag]=0
 alter @isignal_b[acmag]=1
 ac dec 20 10 1g
-wrdata b_input.txt i(vmeter_b) i(vfeed_b) i(voutput_b) v(inb) v(ob1) v(xcore.xcoa_b_xcoa_a)
+let node_a = v(xcore.xcoa_b_xcoa_a)
+wrdata b_input.txt i(vmeter_b) i(vfeed_b) i(voutput_b) v(inb) v(ob1) node_a
 alter @isignal_b[acmag]=0
 
 * drive each fed-back output
 alter @vfeed_a[acmag]=1
 ac dec 20 10 1g
-wrdata a_feedback.txt i(vmeter_a) i(vfeed_a) i(voutput_a) v(ina) v(oa4) v(xcore.xcoa_a_xcoa_a)
+let node_a = v(xcore.xcoa_a_xcoa_a)
+wrdata a_feedback.txt i(vmeter_a) i(vfeed_a) i(voutput_a) v(ina) v(oa4) node_a
 alter @vfeed_a[acmag]=0
 alter @vfeed_b[acmag]=1
 ac dec 20 10 1g
-wrdata b_feedback.txt i(vmeter_b) i(vfeed_b) i(voutput_b) v(inb) v(ob1) v(xcore.xcoa_b_xcoa_a)
+let node_a = v(xcore.xcoa_b_xcoa_a)
+wrdata b_feedback.txt i(vmeter_b) i(vfeed_b) i(voutput_b) v(inb) v(ob1) node_a
 alter @vfeed_b[acmag]=0
 
 * drive each free output
 alter @voutput_a[acmag]=1
 ac dec 20 10 1g
-wrdata a_output.txt i(vmeter_a) i(vfeed_a) i(voutput_a) v(ina) v(oa4) v(xcore.xcoa_a_xcoa_a) i(voutput_b)
+let node_a = v(xcore.xcoa_a_xcoa_a)
+wrdata a_output.txt i(vmeter_a) i(vfeed_a) i(voutput_a) v(ina) v(oa4) node_a i(voutput_b)
 alter @voutput_a[acmag]=0
 alter @voutput_b[acmag]=1
 ac dec 20 10 1g
-wrdata b_output.txt i(vmeter_b) i(vfeed_b) i(voutput_b) v(inb) v(ob1) v(xcore.xcoa_b_xcoa_a)
+let node_a = v(xcore.xcoa_b_xcoa_a)
+wrdata b_output.txt i(vmeter_b) i(vfeed_b) i(voutput_b) v(inb) v(ob1) node_a
 alter @voutput_b[acmag]=0
 
 .endc

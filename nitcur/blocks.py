@@ -150,7 +150,7 @@ def read_run(folder, coa, run, extra=None):
         "free_current": f"i(voutput_{coa})",
         "input_voltage": f"v({names['input']})",
         "fed_back_voltage": f"v({names['feedback_net']})",
-        "node_a": f"v(xcore.xcoa_{coa}_xcoa_a)",
+        "node_a": "node_a",
     }
     table = read_table(Path(folder) / f"{coa}_{run}.txt", "frequency",
                        complex_vectors=list(vectors.values()))

@@ -162,7 +162,7 @@ def block_runs(folder, coa, gain, pole, second_pole, input_resistance, fed_back_
         columns = {
             f"i(vmeter_{coa})": e, f"i(vfeed_{coa})": fed_back, f"i(voutput_{coa})": free,
             f"v({names['input']})": v_in, f"v({names['feedback_net']})": v_fed_back,
-            f"v(xcore.xcoa_{coa}_xcoa_a)": node_a * e}
+            "node_a": node_a * e}
         if run == "input" and extra:
             columns |= extra(v_in)
         write_table(folder / f"{coa}_{run}.txt", FREQUENCY, columns)
