@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test unit rules signoff response layout layout-picture crossings datasheet sweeps
+.PHONY: test unit rules signoff response packages layout layout-picture crossings datasheet sweeps
 
 # run the unit tests, measure the drawn core, then sign-off on every configuration
 test: unit rules signoff
@@ -18,17 +18,29 @@ signoff: layout
 	  signoff run $$config || exit 1; \
 	done
 
-# print the filter's response at tt and plot it
-response:
+# print the filter's response at tt on the extracted core and plot it into build/response.png
+response: layout
 	signoff sim signoff/nitcur.toml ac --corner tt
-	$(PYTHON) -m nitcur.plot response build/signoff/nitcur.sim.ac/spec/ac/tt/ac.txt doc/response.png
+	$(PYTHON) -m nitcur.plot response build/signoff/nitcur.sim.ac/spec/ac/tt/ac.txt build/response.png \
+	  --label "extracted core, tt"
+
+# install the packages of requirements.txt that are missing
+# A line with a version bound fails the check and goes to pip, which then installs
+# only what its bound needs.
+packages:
+	@if ! $(PYTHON) -c 'import importlib.metadata as metadata; \
+	  [metadata.version(line.strip()) for line in open("requirements.txt") if line.strip()]' \
+	  2>/dev/null; then \
+	  echo "== installing the Python packages of requirements.txt"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; \
+	fi
 
 # write the datasheet's table, the README's results and the plots from the folders of make signoff
 datasheet:
 	$(PYTHON) -m nitcur.datasheet
 
 # draw the core into build/layout/nitcur_core.gds
-layout:
+layout: packages
 	$(PYTHON) layout/core.py build/layout/nitcur_core.gds
 
 # measure the substrate-tie distance and the wide-line spaces of the drawn core

@@ -189,11 +189,13 @@ The kit's deck passes an N+ area when any part of it lies within 20 um of a tie,
 
 ## Running
 
-You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic and netgen, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command installed on the project's machines. The project writes no checks of its own for what `signoff` judges.
+You need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), KLayout, Magic and netgen, Python 3 with pip, and `signoff`, the sign-off command installed on the project's machines. The project writes no checks of its own for what `signoff` judges.
 
-The main job prints the filter's response at tt on the extracted core and plots it into `doc/response.png` (a generated file, made by this command):
+The main job draws the core, prints the filter's response at tt on the extracted core, and plots it into `build/response.png`:
 
     make response
+
+It needs nothing built beforehand. Like every target that draws the core, it first installs with pip any package of `requirements.txt` that is missing, and says so when it does. On a fresh clone it took 15 seconds, with the packages in pip's cache.
 
 After `make signoff`, the datasheet's table of characteristics, the results table above and the datasheet's plots are written from the sign-off folders under `build/signoff/` by:
 
