@@ -109,7 +109,16 @@ The offset bench also prints the DC gain of each sample. Magic extracts each fin
 | offset sigma, pooled over four draws (that one and `signoff sim ... offset --samples 30 --seed 1` to `3`, 120 samples) | 1.98 uA | 1.67 uA |
 | dc_gain sigma, pooled likewise | 1.21 % | 1.26 % |
 
-The extracted core's pooled figure lies 19 % above the schematic's, about twice the spread expected between two sets of 120 samples; the cause was not isolated.
+The mismatch-sensitivity bench (`python3 -m nitcur.sensitivity`, bench `sensitivity` of `signoff/nitcur.toml`) gives the population sigma, which no draw spreads. From an operating point of the filter with its source and load, at rest and at a 20 uA DC input step, it steps each MOS's threshold by 1 mV and its mobility by 1 %, takes its width and length errors as current factors, and weighs each by the kit's sigma for that device; it steps each resistor's three kit draws by one sigma and each MIM capacitor's area, and takes the root sum of squares. It prints `offset_sigma_ua` and `gain_sigma_pct`, and as notes the shares by term, by block, by group and of the largest devices. A group is the device's place in the hierarchy (`coa_b tr inn` is COA B's inn path, `coa_a out o4` the o4 array of COA A). On an extracted core each device takes the group of the schematic devices whose model and nets it shares, and the bench lists any that it cannot group; the resistor pieces whose joints carry no name take only the block, `bias`. It takes 25 seconds on the schematic and about 2 minutes on the extracted core, on one core. Against 300 samples of the offset bench (`signoff sim signoff/nitcur.toml offset --corner tt --samples 30 --seed S`, S from 1 to 10, pooled):
+
+| tt | Extracted core | Schematic |
+|---|---|---|
+| offset sigma, linear sum (`signoff sim signoff/nitcur.toml sensitivity --corner tt`) | 1.84 uA | 1.88 uA |
+| offset sigma, 300 samples | 1.88 uA | 2.02 uA |
+| DC gain sigma, linear sum | 1.21 % | 1.22 % |
+| DC gain sigma over its mean, 300 samples | 1.14 % | 1.30 % |
+
+A sigma of 300 samples spreads by about 4 %, and the two views draw unrelated samples, so the sum is the figure to compare designs by. The threshold term carries 1.81 uA of the offset on both views; COA B's inn path (1.09 uA), A o4 (0.78 uA), A o1 and B o1 (0.68 uA each) and B o4 (0.54 uA) lead it on the extracted core.
 
 Where the schematic (`signoff sim signoff/nitcur.toml BENCH --schematic`, without wire loads) differs from the extracted core by more than 1 %, it gives:
 
@@ -119,6 +128,18 @@ Where the schematic (`signoff sim signoff/nitcur.toml BENCH --schematic`, withou
 | corner_drift at -40 C and 85 C | +0.63 %, -0.78 % | +0.66 %, -0.84 % | +0.57 %, -0.70 % |
 
 The extraction costs loop B about 3 to 4 degrees, from the wiring capacitance that the schematic without wire loads lacks.
+
+## Power-up with a late reference
+
+The glitch bench (`benches/glitch.sp`) ramps the supply from 0 V in 100 us with no reference current, brings the 10 uA reference in 200 us later within 1 us, and prints the output's largest excursion before a 20 uA DC step (`glitch_ua`, with `glitch_high_ua` and `glitch_low_ua`) and the gain of that step. No row holds it yet. The landed core swings the output far beyond the 100 uA full-scale peak for about half a microsecond, and the step afterwards is right (`signoff sim signoff/nitcur.toml glitch --corner CORNER`, extracted core):
+
+| Corner | Lowest output | Highest output | DC gain afterwards |
+|---|---|---|---|
+| tt | -404 uA | +301 uA | 0.9993 |
+| slow_cold | -308 uA | +213 uA | 0.9993 |
+| fast_hot | -417 uA | +360 uA | 0.9992 |
+
+While the reference is missing the whole core is unbiased: node a of each COA and the ladder sit near 0 V. When the reference arrives, the output stages, biased straight from vbn and vbp, wake about half a microsecond before vcg, which charges its 2 pF through the bias amplifier; COA B's output stage sees node a at the bottom rail and sinks from the output, and then sources while its loop charges the ladder to vcm through R2.
 
 ## Crossings
 
@@ -226,9 +247,9 @@ Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` 
 | Path | Contents |
 |---|---|
 | `circuits/` | one block a file: nitcur_bias, nitcur_tr, nitcur_out, nitcur_coa (with the sizings nitcur_coa_a and nitcur_coa_b), nitcur_core, nitcur_openloop, nitcur_lpf |
-| `benches/` | ngspice decks: ac, drift, loop, offset, hd3, supply, headroom, bias_loops, startup, overload, the model bench's block runs and filter run (model_blocks, model_filter), the amplitude model's block runs (sweeps), and the shared source, load and reference in `fixture.sp` and `reference.sp` |
-| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT, headroom, overload recovery), the bias-loop probe, the model of errors and noise with its parameters from block runs and its bench, the amplitude model and its runs, the crossing runs, the plots and the datasheet generator |
-| `tests/` | unit tests of the measurements, the rule measurements, the model, the amplitude model and the datasheet generator, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `benches/` | ngspice decks: ac, drift, loop, offset, hd3, supply, headroom, bias_loops, startup, overload, glitch, the sensitivity bench's filter (sensitivity), the model bench's block runs and filter run (model_blocks, model_filter), the amplitude model's block runs (sweeps), and the shared source, load and reference in `fixture.sp` and `reference.sp` |
+| `nitcur/` | the measurements (corner finder, Tian's phase margin, HD3 from an FFT, headroom at rest and at the peaks, overload recovery), the bias-loop probe, the mismatch-sensitivity bench, the model of errors and noise with its parameters from block runs and its bench, the amplitude model and its runs, the crossing runs, the plots and the datasheet generator |
+| `tests/` | unit tests of the measurements, the sensitivity bench, the rule measurements, the model, the amplitude model and the datasheet generator, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the filter (kind models) and of the drawn core (kind analog), the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossing runs, with the corners where the passives cross the transistors |
 | `sweeps/` | the configuration of the amplitude model's runs, which adds the model bench to the filter's |
