@@ -368,3 +368,58 @@ Amplitude model with its free outputs held
 The first cut of the amplitude model (``make sweeps``) took each output stage's transfer from a DC sweep with the free outputs, o1 of COA A and o4 of COA B, held at vdd/2, and a linear RA. At tt on the extracted core it gave -73.9 dBc and a gain of 0.9939 at 200 uA p-p, against -68.3 dBc and 0.9933 from the hd3 bench, so it missed the transistors by 5.6 dB. The static curve of the transresistance stage in place of RA moved the figure by less than 0.2 dB, and the capacitance at node a, from AC runs at seven drive levels outside CI, changes by 0.05 % (COA A) and 0.25 % (COA B) over the swing, so neither is the cause.
 
 The cause is o1 of COA A, which lies outside both loops and drives the ladder's top, which swings about 0.75 V at 200 uA p-p. Its output conductance rises with its current: a DC sweep outside CI with oa1 held 0.8 V above and below vdd/2 moved the o1 current by about 170 nA at 40 uA, against 3 nA at rest, and the product of current and swing makes a third harmonic. The block run now sweeps COA A at five levels of oa1 from -1.2 V to +1.2 V about vdd/2, and COA B at three levels of ob4 from -0.3 V to +0.3 V, and the model reads each free output from that surface at the swing of the ladder's top and of the load. With it the model gives -68.4 dBc and 0.9932 at tt. Most of the change comes from COA A alone (-68.8 dBc with only COA A's surface).
+
+Sensitivity bench: an operating point from scratch each step
+------------------------------------------------------------
+
+The first cut of the mismatch-sensitivity bench ran one ``op`` a step. On the extracted core each took 2.5 s, because ngspice starts every ``op`` from zero and falls back to gmin stepping, so the 1102 points would have taken 46 minutes. Every point now starts from the nominal node voltages (a ``.nodeset`` of every node, taken from a first run; 0.2 s a point), and each step's rest and 20 uA points are one two-point DC sweep. The extracted core takes 2 min 16 s and the schematic 24 s on one core, and the sums did not move (1.8788 uA both ways on the schematic of the landed design).
+
+Headroom at the signal peaks: the off half of each array
+--------------------------------------------------------
+
+The first rule of the peak headroom left out a MOS below a tenth of its current at rest. At fast_hot the off halves of the class-AB arrays keep 9 to 10.3 % of a higher idle current, so the diode cascodes of both o1 PMOS halves stayed in, at -124 mV (vds 18 mV), although they pass almost nothing to the output. Peak currents split cleanly (off halves at 3 to 40 % of their rest current, every other device at 90 % or more), so the rule now leaves out a device below half its rest current. With it the landed core gave 51.5, 52.3 and 46.4 mV at tt, slow_cold and fast_hot against 50 mV, limited by the on-side NMOS diode unit of an o1 array, whose drain the shared vbnc held at 0.29 V against a vdsat of 0.24 V.
+
+Peak headroom bench: a stop that stays armed
+--------------------------------------------
+
+``stop when time > 40u`` holds at every later time step, so the first ``resume`` stopped again at once and the second listing was taken at rest. The deck now deletes each stop before arming the next.
+
+Model bench on the schematic
+----------------------------
+
+``signoff sim signoff/nitcur.toml model --schematic`` stopped with "no column 'v(xcore.xcoa_a_xcoa_a)'": the bench renamed node a in the deck for the schematic, while the record reader asked for the extracted name. The block records now carry ``node_a`` in either view. At tt the model's corner lies +0.08 % from the transistors' on the schematic and -0.14 % on the extracted core.
+
+Power-up with a late reference
+------------------------------
+
+With the supply settled and no reference, node a of both COAs and the ladder sit near 0 V. When the reference arrives, vbn rises first, then vbp and vbpc switch on the output stages' followers and drivers, and vcg follows about 0.7 us later, because the bias amplifier's 10 uA has to charge its 2 pF. The input sinks pull the inputs to 0.12 V while the common-gate devices are still off, COA B's output stage sees node a at 0.1 V, its PMOS driver turns fully on and its o4 NMOS half sinks -366 uA from the output; then COA B's loop charges the ladder from 0 V to vcm through R2, and that charge appears four times at the output. The glitch bench (reference 200 us after a 100 us supply ramp, rising in 1 us) gave on the landed extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Landed, extracted core
+     - -404 / +301 uA
+     - -308 / +213 uA
+     - -417 / +360 uA
+   * - Landed, schematic
+     - -405 / +273 uA
+     - not run
+     - not run
+   * - Landed, schematic, reference rising in 20 us
+     - not run
+     - not run
+     - -134 / +149 uA
+   * - 5 MOhm rhigh from vdd to iref, schematic
+     - -4.2 / +4.8 uA
+     - -4.1 / +6.3 uA
+     - -3.9 / +4.5 uA
+   * - The same, reference rising in 20 us
+     - not run
+     - not run
+     - -2.4 / +4.5 uA
+
+The fix is a trickle resistor of about 5 MOhm (rhigh, 0.5 uA at tt) from vdd into iref, which keeps the whole core biased at about 5 % while the reference is missing. Ideal resistors of 2.5 and 10 MOhm in its place gave 3.9 and 5.5 uA at tt. On the landed schematic it moved the supply current at tt from 0.684 to 0.711 mA, loop_pm at fast_hot from 60.65 to 60.58 deg, hd3 at slow_cold from -56.3 to -57.3 dBc and the peak headroom at fast_hot from 47.0 to 60.8 mV.
