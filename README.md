@@ -12,7 +12,7 @@ Two current operational amplifiers (COAs) of one topology do the work. COA A is 
   to vcm)                             C1 5 pF           C2 5 pF             +------ o1 ------+
 ```
 
-Each COA is a transresistance stage (NMOS common-gate current inputs held at vcm, cascode mirrors into one high-impedance node a that carries the compensation capacitor CA) followed by an Arbel-Goldminz class-AB transconductance stage with two balanced outputs, o1 and o4, in the ratio 1 to 4 and of opposite sign. The transfer is
+Each COA is a transresistance stage (NMOS common-gate current inputs held at vcm, cascode mirrors with resistors in their sources into one high-impedance node a that carries the compensation capacitor CA) followed by an Arbel-Goldminz class-AB transconductance stage with two balanced outputs, o1 and o4, in the ratio 1 to 4 and of opposite sign. The transfer is
 
     Iout/Iin = G1 G2 / (C1 C2 s^2 + (G1 C1 + G2 C1 + G1 C2) s + G1 G2)
 
@@ -166,20 +166,20 @@ The core, nitcur_core (the bias block and both COAs with their compensation capa
     make layout
     signoff run signoff/nitcur_core.toml
 
-Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk over the middle of a net's terminals joins its tracks in a column, and Metal4 buses above the columns join the trunks of nets that leave a column. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load.
+Each device row has a channel above it, where every net of the row has its own Metal2 track; Metal1 straps rise from the terminals to the tracks, a Metal3 trunk over the middle of a net's terminals joins its tracks in a column, and Metal4 buses above the columns join the trunks of nets that leave a column. Each matched group is common-centroid with dummies at its ends: the o4 and o1 arrays with their diode units (the o1 unit and its diode in two fingers each), each COA's input sinks (COA A's with the bias replica's sink), its input mirrors and its return mirror, and the bias amplifier's pair and load. Each PMOS input mirror device sits in a well of its own, tied to its degenerated source, so a mirror's diode and output halves are three wells in a row, the output's between the diode's two halves. Each degeneration resistor lies beside its pair's in one row of rppd pieces.
 
 | Check (`signoff run signoff/nitcur_core.toml`) | Result |
 |---|---|
-| size | 338.2 x 314.6 um (nitcur_core.area_um2 = 106,419 um2) |
+| size | 476.1 x 405.6 um (nitcur_core.area_um2 = 193,124 um2) |
 | drc | no violation in the kit's deck |
-| lvs | 141 devices and 10 ports match, in the port order of the configuration |
-| pex | 3,594 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
+| lvs | 173 devices and 10 ports match, in the port order of the configuration |
+| pex | 6,422 fF of wiring capacitance (nitcur_core.wiring_fF), no wire resistance |
 
 Two kit rules are also measured on the built GDS by the project's own script, `make rules` (`python3 layout/rules.py build/layout/nitcur_core.gds`), which `make test` runs:
 
 | Rule | Figure | Limit |
 |---|---|---|
-| LU.b, largest distance from any point of N+ outside a well to a substrate tie | 17.62 um | 20 um or less |
+| LU.b, largest distance from any point of N+ outside a well to a substrate tie | 15.80 um | 20 um or less |
 | least space beside Metal1 wider than 0.3 um, over a run above 1 um | 1.45 um | 0.22 um or more |
 | least space beside Metal2 to Metal5 wider than 0.39 um, over a run above 1 um | 0.50 um (Metal3), 0.60 um (Metal4), 2.00 um (Metal5); no such Metal2 | 0.24 um or more |
 | least space where width and run both pass 10 um | 2.00 um (Metal5) | 0.6 um or more |
