@@ -423,3 +423,43 @@ With the supply settled and no reference, node a of both COAs and the ladder sit
      - -2.4 / +4.5 uA
 
 The fix is a trickle resistor of about 5 MOhm (rhigh, 0.5 uA at tt) from vdd into iref, which keeps the whole core biased at about 5 % while the reference is missing. Ideal resistors of 2.5 and 10 MOhm in its place gave 3.9 and 5.5 uA at tt. On the landed schematic it moved the supply current at tt from 0.684 to 0.711 mA, loop_pm at fast_hot from 60.65 to 60.58 deg, hd3 at slow_cold from -56.3 to -57.3 dBc and the peak headroom at fast_hot from 47.0 to 60.8 mV.
+
+Input paths: mirror degeneration in the vdd well
+------------------------------------------------
+
+With a 0.15 V source drop and the transresistance stage's PMOS mirrors in the vdd well, body effect raised their thresholds by 60 to 77 mV at slow_cold, and the input gate devices' vds - vdsat fell from 317 to 74 mV (COA A's inn_gate, ``signoff sim signoff/nitcur.toml headroom --schematic``). Each mirror and its cascode now sit in a well tied to the mirror's source, and the cascode-bias branch's diode likewise. That gave 151 mV at a 0.15 V drop, and 133 mV at the final 0.25 V drop with mirrors of 16 squares a unit.
+
+Input paths: the cascode-bias branch's sink cascode on vcg
+----------------------------------------------------------
+
+The local branch that lowers the PMOS cascode gates by the mirrors' drop first gated its sink cascode from vcg. vcg sits above vbpc_low, so that cascode was in triode, and headroom read -92.7 mV at tt and -250.3 mV at slow_cold (schematic). It is now gated from vbnc, as a copy of the reference cascode.
+
+Input paths: the branch drop against the mirror drop
+----------------------------------------------------
+
+With equal resistors in the mirrors and in the branch that shifts their cascode gates, the PMOS mirrors kept only 104.2 mV at slow_cold and 106.8 mV at fast_hot (schematic; 115.3 and 129.1 mV on the landed design). The branch sink runs with 0.31 V on its drain and carries 10.01 uA against 10.25 uA in the bias block's vbpc sink, and the mirrors' current comes from the long input sinks, 1.17 to 1.23 times the reference over the corners. The branch resistor now drops 16 mV more than the mirrors', and the mirrors keep 167 mV or more.
+
+Input paths: loop B with degenerated signal mirrors
+---------------------------------------------------
+
+Without bypass capacitors, loop B kept 53.3 deg at fast_hot on the schematic, against 60.65 deg before the change. With 0.2 V and 0.4 V drops, bypass capacitors of 0.5, 1, 2 and 4 pF across each of COA B's inn-path resistors gave 58.0, 59.6, 60.1 and 60.1 deg; with the final 0.25 V and 0.6 V drops, 1, 1.5 and 2 pF gave 59.97, 60.21 and 60.23 deg, and 1.5 pF was kept. The same design without any degeneration gave 59.8 deg, so the loss that the capacitors cannot recover comes from COA B's half input current: its input resistance against R2 and C2 makes the loop lag 7.7 deg more at 1 MHz, and the crossover fell from 8.6 to 6.7 MHz. Raising COA B's CA from 1.44 to 1.6 pF gave 61.3 deg but was not kept at this stage, because it lowers the loop gain at 100 kHz that holds hd3.
+
+Input paths: the vcg loop with a larger amplifier load
+------------------------------------------------------
+
+A 40u/8u mirror load in the bias amplifier cut bias_loop_pm at fast_hot from 76.9 to 58.1 deg through its mirror-node pole. The load is back at 20u/4u (69.4 deg) while the pair stays at 40u/8u for matching.
+
+Input paths: sink area in COA B, and idle mirrors
+-------------------------------------------------
+
+Sinks of 48u/24u in COA B, eight times the area of its unit, gave 0.036 uA each in the linear sum against 0.072 uA at 24u/12u, but made the core's third column 161 um wide, so 24u/12u was kept (0.342 instead of 0.331 uA for the input paths and bias). After degeneration the idle mirrors contribute about 0.03 uA a device (COA A's inn PMOS mirror 0.031, COA B's inp PMOS mirror 0.026, COA A's NMOS return 0.029 uA), so lengthening them would add about 3,000 um2 for under 0.01 uA, and they keep their length.
+
+Input paths: the replica's drop
+-------------------------------
+
+Without a source resistor of its own, the bias block's replica does not see the mirrors' drop, and COA A's input sat 3.00 mV below vcm at tt and 4.33 mV at slow_cold (offset bench, ``--samples 0``, schematic), 0.3 uA and 0.43 uA of output offset through the source's 10 kOhm. The replica now runs two units of COA A's inp diode on a 10.3 kOhm source resistor in a well of its own, and the input error is -0.48 mV at tt and -0.97 mV at slow_cold.
+
+Drawn core: tie distance in the longer rows
+-------------------------------------------
+
+With the larger input sinks and mirrors, DRC's LU.a failed in eight places on COA A's PMOS mirror rows and then in three on its cascode row, and ``make rules`` gave 29.62 um for LU.b. Ties now stand inside each well group and between pieces in the sink rows and the bias amplifier's pair, and LU.b is 15.80 um.
