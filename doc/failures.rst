@@ -463,3 +463,58 @@ Drawn core: tie distance in the longer rows
 -------------------------------------------
 
 With the larger input sinks and mirrors, DRC's LU.a failed in eight places on COA A's PMOS mirror rows and then in three on its cascode row, and ``make rules`` gave 29.62 um for LU.b. Ties now stand inside each well group and between pieces in the sink rows and the bias amplifier's pair, and LU.b is 15.80 um.
+
+Output stage with flipped-follower inputs
+-----------------------------------------
+
+This section keeps the attempts that gave every output array a flipped-voltage-follower diode side, a floating pull between each array's two gate buses, cascode biases of its own and units at a lower gm/I. Figures are from the schematic. The arrays' offset is the offset bench at tt with the input paths' and the bias block's own mismatch switched off (mm_ok=0 on their MOS), 30 samples at ``--seed`` 1, 2 and 3, pooled by variance. The linear sum is a scratch run outside CI that steps the threshold (1 mV) and the mobility (1 %) of every MOS of the output stages from an operating point and weights each step by the kit's sigma; it leaves out the width and length draws. Phase margin is the loop bench at fast_hot, hd3 and hd2 the hd3 bench, supply current the supply bench at tt. The landed design gives 1.35 uA for the arrays over 90 samples and a DC gain sigma of 1.27 % for the whole filter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Arrays' offset
+     - pm, fast_hot
+     - hd3, slow_cold and fast_hot
+     - hd2, tt, slow_cold and fast_hot
+     - Result
+   * - Pull of 3.8 uA at rest, units of W/L 2 (NMOS) and 5 (PMOS), COA A's o1 at the landed W/L with 2.5 times the area, CA 8.6 and 1.8 pF
+     - 0.98 uA (linear sum); the whole filter 1.72 uA over 90 samples, DC gain sigma 0.56 %
+     - 60.3 deg
+     - -52.0 and -59.6 dBc
+     - -51.8, -51.5 and -57.2 dBc
+     - every row held; the offset hardly moved, because the pull raised the units' idle current from 7.9 to about 12 uA; 0.802 mA
+   * - Pull of 1.8 uA, NMOS units of W/L 1.5 and PMOS units of 3.5, COA A's o1 at W/L 6
+     - 0.75 uA (linear sum)
+     - 56.0 deg
+     - -50.5 dBc and not run
+     - not run, -54.0 dBc, not run
+     - failed: the lower gm of the in-loop diodes moved their pole toward the crossovers
+   * - As above with A o4, B o1 and B o4 back at W/L 2 and 5, CA 9.2 and 1.95 pF
+     - 0.84 uA (linear sum)
+     - 60.7 deg
+     - -50.5 and -52.9 dBc
+     - -56.4, -60.7 and -49.4 dBc
+     - failed hd2 at fast_hot: the PMOS cascode diodes had been lengthened to 6.5 um for the W/L 3.5 units, and their lower gm let the output swing move the cascode gates
+   * - As above with a pull of 2.7 uA
+     - not run
+     - 60.8 deg
+     - -51.0 and -52.3 dBc
+     - -56.8, -62.9 and -48.8 dBc
+     - failed hd2 at fast_hot, for the same cause
+   * - Kept: as above with the PMOS cascode diodes at 5.5 um and the PMOS follower cascodes at 5 um
+     - 0.915 uA over 90 samples (0.896, 0.755, 1.068); the whole filter 1.615 uA, DC gain sigma 0.554 %
+     - 60.8 deg
+     - -51.0 and -54.6 dBc
+     - -55.0, -54.1 and -57.4 dBc
+     - every row held; the offset missed the 0.6 uA that the plan gives the arrays; 0.791 mA
+
+The units carry the arrays' offset: with the mismatch of every other output-stage device switched off as well, the units alone give 0.887 uA over the same 90 samples, and every other device of the stage 0.027 uA. The pull cancels at the output, as it should. What stands between the kept design and 0.6 uA is the units' idle current (the drivers' 8 uA and the pull's 2.7 uA) at the lowest gm/I that the follower node's window allows. A lower pull cost hd3 at slow_cold (-52.0 dBc at 3.8 uA against -50.5 dBc at 1.8 uA), and a lower gm/I of the in-loop arrays cost loop margin.
+
+The follower node first stood on a MOS level: a diode-connected unit under the follower cascode's replica. The window of that node lies between the units' vdsat at the 25 uA peak and their vgs at the pull current less the cascode's vdsat, and it moves little over corners, while a diode moves with the threshold: the NMOS diodes fell 26 mV into triode at the fast_hot peak with 300 mV to spare at slow_cold. A unit-sized device with its gate at the stack's top tracked the window, but it works in triode, and the headroom bench, which counts every conducting MOS, read -73.5 mV at fast_hot. An rppd level of 0.5 um width tracks the window: its drop moves by the resistor corner (+10 % at wcs, -10 % at bcs), which pairs with the slow and fast MOS corners. The least margin of a diode unit or follower cascode at either peak is now 58 mV or more at tt, slow_cold and fast_hot. The pairing does not hold at a crossing of a fast MOS corner with wcs resistors, which was not run.
+
+The headroom bench gave 99.1 mV at slow_cold on the sink under the PMOS pull replica, whose stack of two PMOS vsg left it 0.30 V at 3.0 V. The PMOS pull device and its replica now have twice the W/L.
+
+The follower loop bench first stopped on every loop with "|T| is below 1 at the lowest frequency": inside the closed filter the outer loops take a follower loop's error at low frequency, and the NMOS pull's source sits on the NMOS bus, so |T| was 0.72 at 1 kHz for COA A's o4 NMOS side and above 1 only from about 2 MHz to 50 MHz. The bench now measures each loop by band_margin, the least margin over every passage of |T| through 1. The least, on COA B's o1 PMOS side at the -100 uA peak where that side carries 30 uA, was 54.6 deg at tt with follower cascodes of 8 um; at 5 um it is 55.5, 55.8 and 56.5 deg at tt, slow_cold and fast_hot.
+
+The first offset draws of this section switched the input paths' mismatch off with mm_ok=0 appended at the end of each line, which put it behind the inline comment of every device that has one; those devices kept their mismatch, and the arrays read 1.26 uA instead of 0.915 uA. The parameter now goes before the comment.
