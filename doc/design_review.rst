@@ -175,3 +175,48 @@ The change under review buffered the gate buses of the loop-internal arrays (COA
      - minor
      - Area on all four arrays, as row 9.
      - Offset bench, dc_gain per sample: as row 10; not met.
+
+Review of the matching change
+-----------------------------
+
+The change under review degenerates the transresistance stages' mirrors with rppd source resistors and MIM bypass capacitors, and gives every output array a flipped-voltage-follower (FVF) diode side with a pull between its two gate buses, cascode biases from replicas of its unit, and units at a lower gm/I. The findings below came before the build, and their fixes were built in the output stage of the offset attempt "Offset attempt: flipped-follower output stage" (doc/attempts), which is not part of the landed design; the last column says what covers each on the landed design. The review was worked by hand and by small schematic runs made for the review with the kit's corner libraries, at tt, slow_cold, fast_hot and the crossings ff 3.0 V -40 C, ss 3.0 V 85 C and ff 3.0 V 85 C, on a bench of one 1:4 output (a diode side and four units a rail, each driver drawn as a MOS cascode on an ideal sink of 8 uA at rest and 25.03 and 0.03 uA at the peaks, the cascode gates from ideal sources). A saturation window is the range of a cascode gate voltage over which every device named keeps 100 mV of vds - vdsat at rest and 50 mV at both peaks. The review found sound: start-up of the FVF from either rail (settled within 1 uA in 0.06 to 0.47 us), the NMOS side's FVF loop (76.4 deg or more), the drivers' linear range at the 25 uA peak, the cancellation of the pull at the output, and the bypass capacitors' pole-zero pairs (2 deg or less at either crossover, by hand).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 27
+     - With each FVF diode cascode on the same gate as the unit cascodes, no gate voltage serves both: on the side that turns off at a peak the FVF cascode leaves saturation, and on the side at 25 uA the units need a higher gate. The NMOS window was empty by 70 to 375 mV over the six corners, and the PMOS window empty by 140 to 190 mV at the hot corners.
+     - serious
+     - The FVF cascodes and the unit cascodes of each array have gate nets of their own, each made from a replica at its own current density; the follower node stands on an rppd level of 0.5 um width, whose drop pairs with the MOS corner (Design failures, Output stage with flipped-follower inputs).
+     - Not landed. The attempt's schematic kept 58 mV or more on every diode unit and follower cascode at either peak at tt, slow_cold and fast_hot. On the landed design the headroom bench holds rows headroom and peak_headroom (open item).
+   * - 28
+     - NMOS units at gm/I 4.8 /V (6u/6u) left the FVF diode side no window even on a gate of its own (-5 to -155 mV), with a peak vdsat of 0.53 to 0.57 V against the plan's 0.55 V.
+     - serious
+     - NMOS units of W/L 2 and PMOS units of W/L 5 in A o4, B o1 and B o4; COA A's o1 at W/L 6 with 2.6 times the landed area.
+     - Not landed; as row 27 (Design failures, Output stage with flipped-follower inputs).
+   * - 29
+     - The PMOS FVF loop kept 56.2 deg at rest and 45.1 deg at the +100 uA peak at slow_cold, its second pole being the diode drain node set by the FVF cascode's gm at the pull current.
+     - serious
+     - Narrower PMOS follower cascodes (5 um) and a pull of 2.7 uA.
+     - Not landed. The attempt carries the follower_loops bench (Tian's probe in every follower loop at rest and at both peaks); its margins were not run to a row.
+   * - 30
+     - An rhigh pull spans 0.61 to 2.59 uA over the corners, adds to every unit's idle current, and is the only element that conducts before the reference arrives.
+     - minor
+     - Each pull is a floating pair of MOS current sources between the two gate buses, fed from replicas on vbn and vbp, so it follows the bias and still cancels at the output. A trickle of about 0.5 uA (rhigh, 5 MOhm) from vdd into iref keeps the core biased while the reference is missing.
+     - glitch bench (no row yet): 404, 308 and 417 uA on the landed core at tt, slow_cold and fast_hot; the trickle gave 4.2 to 6.3 uA on a scratch schematic (Design failures, Power-up with a late reference). Open item late_reference.
+   * - 31
+     - The planned 50 mV row at the signal peaks did not say which devices count; the landed core's off-side diode cascodes read -61 to -139 mV at 0.03 uA.
+     - minor
+     - The peak headroom leaves out a device below half its current at rest, which is the off half of each class-AB array (off halves carry 3 to 40 % of rest, every other device 90 % or more), and prints how many it left out.
+     - Unit tests of the headroom measurement; row peak_headroom.
+   * - 32
+     - The offset budget closes only on paper: 0.38 and 0.60 to 0.65 uA give 0.71 to 0.75 uA, but the earlier trial put the arrays near 0.79 uA, and the fixes of rows 27 to 29 raise the units' idle current and gm.
+     - serious
+     - None found within the bounds: the arrays give 0.915 uA over 90 samples on the schematic with the attempt's stage (doc/attempts). The offset row stays open.
+     - Offset bench, offset_sigma (open item); the sensitivity bench's linear sum (no row yet, open item offset_linear).
