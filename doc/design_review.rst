@@ -179,7 +179,7 @@ The change under review buffered the gate buses of the loop-internal arrays (COA
 Review of the matching change
 -----------------------------
 
-The change under review degenerates the transresistance stages' mirrors with rppd source resistors and MIM bypass capacitors, and gives every output array a flipped-voltage-follower (FVF) diode side with a pull between its two gate buses, cascode biases from replicas of its unit, and units at a lower gm/I. The findings below came before the build, and their fixes were built in the output stage of the offset attempt "Offset attempt: flipped-follower output stage" (doc/attempts), which is not part of the landed design; the last column says what covers each on the landed design. The review was worked by hand and by small schematic runs made for the review with the kit's corner libraries, at tt, slow_cold, fast_hot and the crossings ff 3.0 V -40 C, ss 3.0 V 85 C and ff 3.0 V 85 C, on a bench of one 1:4 output (a diode side and four units a rail, each driver drawn as a MOS cascode on an ideal sink of 8 uA at rest and 25.03 and 0.03 uA at the peaks, the cascode gates from ideal sources). A saturation window is the range of a cascode gate voltage over which every device named keeps 100 mV of vds - vdsat at rest and 50 mV at both peaks. The review found sound: start-up of the FVF from either rail (settled within 1 uA in 0.06 to 0.47 us), the NMOS side's FVF loop (76.4 deg or more), the drivers' linear range at the 25 uA peak, the cancellation of the pull at the output, and the bypass capacitors' pole-zero pairs (2 deg or less at either crossover, by hand).
+The change under review degenerates the transresistance stages' mirrors with rppd source resistors and MIM bypass capacitors, and gives every output array a flipped-voltage-follower (FVF) diode side with a pull between its two gate buses, cascode biases from replicas of its unit, and units at a lower gm/I. The findings below came before the build, and their fixes were built in the output stage of the offset attempt "Offset attempt: flipped-follower output stage", which is not part of the landed design; the last column says what covers each on the landed design. The review was worked by hand and by small schematic runs made for the review with the kit's corner libraries, at tt, slow_cold, fast_hot and the crossings ff 3.0 V -40 C, ss 3.0 V 85 C and ff 3.0 V 85 C, on a bench of one 1:4 output (a diode side and four units a rail, each driver drawn as a MOS cascode on an ideal sink of 8 uA at rest and 25.03 and 0.03 uA at the peaks, the cascode gates from ideal sources). A saturation window is the range of a cascode gate voltage over which every device named keeps 100 mV of vds - vdsat at rest and 50 mV at both peaks. The review found sound: start-up of the FVF from either rail (settled within 1 uA in 0.06 to 0.47 us), the NMOS side's FVF loop (76.4 deg or more), the drivers' linear range at the 25 uA peak, the cancellation of the pull at the output, and the bypass capacitors' pole-zero pairs (2 deg or less at either crossover, by hand).
 
 .. list-table::
    :header-rows: 1
@@ -218,5 +218,5 @@ The change under review degenerates the transresistance stages' mirrors with rpp
    * - 32
      - The offset budget closes only on paper: 0.38 and 0.60 to 0.65 uA give 0.71 to 0.75 uA, but the earlier trial put the arrays near 0.79 uA, and the fixes of rows 27 to 29 raise the units' idle current and gm.
      - serious
-     - None found within the bounds: the arrays give 0.915 uA over 90 samples on the schematic with the attempt's stage (doc/attempts). The offset row stays open.
+     - None found within the bounds: the arrays give 0.915 uA over 90 samples on the schematic with the stage of "Offset attempt: flipped-follower output stage". The offset row stays open.
      - Offset bench, offset_sigma (open item); the sensitivity bench's linear sum (no row yet, open item offset_linear).
