@@ -238,9 +238,16 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today `sign
 
 | Item | Why it is open |
 |---|---|
-| nitcur:spec:offset_sigma | 2.14 uA on the extracted core (1.98 uA over 120 samples) against 1.0 uA; out of reach of the recorded attempts (Design failures, Output stage for linearity and matching) |
+| nitcur:spec:offset_sigma | 2.14 uA on the extracted core of the design before the input-path change (1.98 uA over 120 samples) against 1.0 uA; the degenerated input paths take the schematic from 1.68 to 1.53 uA over 90 samples (Offset attempt: degenerated input paths), and the output arrays keep the rest |
 | nitcur:spec:peak_headroom | 46.4 mV at fast_hot on the extracted core against 50 mV (tt 51.5 mV, slow_cold 52.3 mV): the on-side NMOS diode units of the o1 arrays, whose drains the shared vbnc cascode bias holds too near their vdsat at the 25 uA peak |
 | gain_spread | the DC gain of the offset samples spreads by 1.21 % sigma (1.32 % in signoff's own draw) against the 1 % that the plan aimed at; no row of the specification holds it, and the same attempts set it |
+| matching_output_stage | the follower-input output stage is built and held every row on the schematic (Offset attempt: flipped-follower output stage) but is not landed: its merged, drawn core's operating point at -40 C did not converge in time for a sign-off run |
+| offset_attempts | two attempts of the matching change are recorded; the third, both stages on the redrawn core, was not measured |
+| offset_linear | the sensitivity bench exists; its 0.8 uA row is not added while no landed design meets it |
+| late_reference | the glitch bench gives 404, 308 and 417 uA at tt, slow_cold and fast_hot on the earlier extracted core; its fix is not landed |
+| follower_loop_margin | comes with the follower-input output stage |
+| core_area | 193,000 um2 against about 106,000 um2 aimed |
+| datasheet_refresh | the results tables predate the input-path change |
 
 Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that `signoff` applies to a copy. The two faults in the core rebuild the layout from the patched schematic, so that the extracted core carries them: COA B with an o4 of three working units must fail dc_gain_typ (0.750 on its extraction), and COA A with the compensation capacitor of COA B must fail loop_pm (0.9 deg at fast_hot). The fault that moves the model draws R2 with the length of R1: the model bench's corner (model.f3db_mhz) moves with the transistors' from 0.919 to 0.596 MHz at tt, and corner_typ must fail. The layout fault, in `signoff/nitcur_core.toml`, joins the pieces of each resistor at the wrong ends, and LVS must fail.
 
