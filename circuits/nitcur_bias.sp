@@ -45,22 +45,22 @@ Xvcm_lower vcm vss vss rppd w=0.5u l=288u
 * 1 pF against the divider's 75 kOhm filters its noise above 2 MHz
 Xvcm_decoupling vcm vss cap_cmim w=25.8u l=25.8u
 
-* replicate the input at 24 uA
+* replicate the input at 20 uA
 * Every replica and COA device is built of fingers one unit wide, because the kit's
 * threshold depends on finger width (13 mV between 24u and 144u in one finger).
-Xreplica_sink replica vbn vss vss sg13_hv_nmos w=96u l=12u ng=2 as=32.64p ad=32.64p ps=192.68u pd=192.68u $ two units of COA A's input sink, drain at vcm as in the COA
-Xreplica_gate replica_drain vcg replica vss sg13_hv_nmos w=48u l=1u ng=2 as=16.32p ad=16.32p ps=97.36u pd=97.36u $ two units of the input gate device, the same density as in the COA
-* Without the mirror's 0.25 V drop here, the gate device saw more drain voltage than
-* COA A's and held COA A's input 2.5 mV below vcm at tt. It needs no cascode, since only
-* the drain level matters.
-Xreplica_resistor vdd replica_top vss rppd w=1u l=40u $ 10.3 kOhm, the drop of COA A's mirror at two units
-Xreplica_source replica_drain replica_drain replica_top replica_top sg13_hv_pmos w=32u l=1u ng=2 as=10.88p ad=10.88p ps=65.36u pd=65.36u $ two units of COA A's inp mirror diode, in its own well as there
+* two units of the input sink, long for matching, drain at vcm as in the COA
+Xreplica_sink replica vbn vss vss sg13_hv_nmos w=48u l=6u ng=2 as=16.32p ad=16.32p ps=97.36u pd=97.36u
+* two units of the input common-gate device, the same density as in the COA
+Xreplica_gate replica_drain vcg replica vss sg13_hv_nmos w=48u l=1u ng=2 as=16.32p ad=16.32p ps=97.36u pd=97.36u
+* two units of the mirror diode, so the drain sits where the COA's does
+Xreplica_source replica_top replica_drain vdd vdd sg13_hv_pmos w=32u l=2u ng=2 as=10.88p ad=10.88p ps=65.36u pd=65.36u
+Xreplica_cascode replica_drain vbpc replica_top vdd sg13_hv_pmos w=32u l=1u ng=2 as=10.88p ad=10.88p ps=65.36u pd=65.36u
 
 * hold replica source at vcm
 Xamplifier_tail amplifier_common vbn vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ unit, 10 uA
-* input pair, 320 um2 each for about 0.4 mV of offset
-Xamplifier_plus amplifier_mirror vcm amplifier_common vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-Xamplifier_minus vcg replica amplifier_common vss sg13_hv_nmos w=40u l=8u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+* input pair, 80 um2 each for about 1 mV of offset
+Xamplifier_plus amplifier_mirror vcm amplifier_common vss sg13_hv_nmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+Xamplifier_minus vcg replica amplifier_common vss sg13_hv_nmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * mirror load, long for output resistance, low overdrive so vcg can rise to 0.35 V below vdd
 Xamplifier_diode amplifier_mirror amplifier_mirror vdd vdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 Xamplifier_load vcg amplifier_mirror vdd vdd sg13_hv_pmos w=20u l=4u as=6.8p ad=6.8p ps=40.68u pd=40.68u

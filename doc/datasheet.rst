@@ -26,7 +26,7 @@ The drawn core, nitcur_core, holds the bias block and both COAs with their compe
                                                                                    (1 kOhm to vdd/2)
             iref --> [ bias ] --> vcm, vcg, vbn, vbnc, vbp, vbpc to both COAs
 
-Each COA is a transresistance stage (NMOS common-gate current inputs held at vcm, cascode mirrors with resistors in their sources into one high-impedance node a with the compensation capacitor CA) followed by an Arbel-Goldminz class-AB transconductance stage with the two balanced outputs o1 and o4, in the ratio 1 to 4 and of opposite sign.
+Each COA is a transresistance stage (NMOS common-gate current inputs held at vcm, cascode mirrors into one high-impedance node a with the compensation capacitor CA) followed by an Arbel-Goldminz class-AB transconductance stage with the two balanced outputs o1 and o4, in the ratio 1 to 4 and of opposite sign.
 
 Ports
 -----

@@ -47,108 +47,63 @@ OUTPUT_STAGE = [
 PLACEMENT = [
     [
         ("coa_a.out", OUTPUT_STAGE),
-        ("coa_a.tr", [
-            ("resistor", "inp_diode_resistor inp_diode_resistor inp_diode_resistor inp_diode_resistor"
-                         " inp_output_resistor inp_output_resistor inp_output_resistor inp_output_resistor"),
-            ("resistor", "inn_diode_resistor inn_diode_resistor inn_diode_resistor inn_diode_resistor"
-                         " inn_output_resistor inn_output_resistor inn_output_resistor inn_output_resistor"),
-            ("resistor", "inn_return_diode_resistor inn_return_diode_resistor inn_return_diode_resistor"
-                         " inn_return_diode_resistor inn_return_diode_resistor inn_return_diode_resistor"
-                         " inn_return_diode_resistor inn_return_diode_resistor"
-                         " vbpc_low_resistor vbpc_low_resistor vbpc_low_resistor vbpc_low_resistor"),
-            ("resistor", "inn_return_output_resistor inn_return_output_resistor inn_return_output_resistor"
-                         " inn_return_output_resistor inn_return_output_resistor inn_return_output_resistor"
-                         " inn_return_output_resistor inn_return_output_resistor"
-                         " vbnc_high_resistor vbnc_high_resistor vbnc_high_resistor vbnc_high_resistor"
-                         " vbnc_high_resistor vbnc_high_resistor vbnc_high_resistor vbnc_high_resistor"),
-        ]),
     ],
     [
         ("coa_a.tr", [
-            ("cap", "ca bias.vcg_decoupling bias.vcm_decoupling"
-                    " coa_b.inn_return_diode_bypass coa_b.inn_return_output_bypass"),
-            ("nmos", "tap dummy inp_sink tap inn_sink inn_sink tap inp_sink inp_sink tap inn_sink bias.replica_sink tap"
-                     " bias.replica_sink inn_sink tap inp_sink inp_sink tap inn_sink inn_sink tap inp_sink dummy tap"),
+            ("cap", "ca bias.vcg_decoupling bias.vcm_decoupling"),
+            ("nmos", "tap dummy inp_sink inn_sink inn_sink tap inp_sink inp_sink inn_sink bias.replica_sink tap"
+                     " bias.replica_sink inn_sink inp_sink inp_sink tap inn_sink inn_sink inp_sink dummy tap"),
             ("nmos", "tap dummy inp_gate inn_gate inn_gate inp_gate inp_gate inn_gate bias.replica_gate tap"
                      " bias.replica_gate inn_gate inp_gate inp_gate inn_gate inn_gate inp_gate dummy tap"),
             ("nmos", "tap dummy inn_return_diode inn_return_output tap inn_return_output inn_return_diode"
                      " inn_return_diode inn_return_output tap inn_return_output inn_return_diode"
                      " inn_return_diode inn_return_output tap inn_return_output inn_return_diode dummy tap"),
-            ("nmos", "tap vbpc_low_sink vbpc_low_sink_cascode vbnc_high_diode"
-                     " tap dummy inn_return_diode_cascode inn_return_output_cascode inn_return_output_cascode"
+            ("nmos", "tap dummy inn_return_diode_cascode inn_return_output_cascode inn_return_output_cascode"
                      " inn_return_diode_cascode inn_return_diode_cascode inn_return_output_cascode tap"
                      " inn_return_output_cascode inn_return_diode_cascode inn_return_diode_cascode"
                      " inn_return_output_cascode inn_return_output_cascode inn_return_diode_cascode dummy tap"),
-            ("pmos", "tap dummy inp_mirror_diode inp_mirror_diode tap inp_mirror_diode"
-                     " tap inp_mirror_output inp_mirror_output inp_mirror_output"
-                     " tap inp_mirror_output inp_mirror_output inp_mirror_output"
-                     " tap inp_mirror_diode tap inp_mirror_diode inp_mirror_diode dummy tap"),
-            ("pmos", "tap dummy inn_mirror_diode inn_mirror_diode tap inn_mirror_diode"
-                     " tap inn_mirror_output inn_mirror_output inn_mirror_output"
-                     " tap inn_mirror_output inn_mirror_output inn_mirror_output"
-                     " tap inn_mirror_diode tap inn_mirror_diode inn_mirror_diode dummy tap"),
-            ("pmos", "tap vbpc_low_diode tap vbnc_high_source vbnc_high_cascode"
-                     " tap inp_mirror_diode_cascode inp_mirror_diode_cascode inp_mirror_diode_cascode"
-                     " tap inp_mirror_diode_cascode inp_mirror_diode_cascode inp_mirror_diode_cascode tap"
+            ("pmos", "tap dummy inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode tap"
+                     " inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode tap"
+                     " inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode dummy tap"),
+            ("pmos", "tap dummy inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode tap"
+                     " inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode tap"
+                     " inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode dummy tap"),
+            ("pmos", "tap inp_mirror_diode_cascode inp_mirror_diode_cascode inp_mirror_diode_cascode"
+                     " inp_mirror_diode_cascode inp_mirror_diode_cascode inp_mirror_diode_cascode tap"
                      " inp_mirror_output_cascode inp_mirror_output_cascode inp_mirror_output_cascode"
-                     " tap inp_mirror_output_cascode inp_mirror_output_cascode inp_mirror_output_cascode tap"
+                     " inp_mirror_output_cascode inp_mirror_output_cascode inp_mirror_output_cascode tap"
                      " inn_mirror_diode_cascode inn_mirror_diode_cascode inn_mirror_diode_cascode"
-                     " tap inn_mirror_diode_cascode inn_mirror_diode_cascode inn_mirror_diode_cascode tap"
+                     " inn_mirror_diode_cascode inn_mirror_diode_cascode inn_mirror_diode_cascode tap"
                      " inn_mirror_output_cascode inn_mirror_output_cascode inn_mirror_output_cascode"
-                     " tap inn_mirror_output_cascode inn_mirror_output_cascode inn_mirror_output_cascode tap"),
+                     " inn_mirror_output_cascode inn_mirror_output_cascode inn_mirror_output_cascode tap"),
         ]),
     ],
     [
-        ("coa_b.coa.tr", [
-            ("cap", "ca coa_b.inn_diode_bypass coa_b.inn_output_bypass"),
-            ("nmos", "tap dummy inp_sink tap inn_sink tap inn_sink tap inp_sink dummy tap"),
-            ("nmos", "tap dummy inp_gate inn_gate dummy tap"),
+        ("coa_b.tr", [
+            ("cap", "ca"),
+            ("nmos", "tap dummy inp_sink inn_sink tap inn_sink inp_sink dummy tap"
+                     " dummy inp_gate inn_gate dummy tap"),
             ("nmos", "tap dummy inn_return_diode inn_return_output inn_return_output inn_return_diode dummy tap"
-                     " inn_return_diode_cascode inn_return_output_cascode tap"
-                     " vbpc_low_sink vbpc_low_sink_cascode vbnc_high_diode tap"),
-            ("pmos", "tap dummy inp_mirror_diode tap inp_mirror_output inp_mirror_output"
-                     " tap inp_mirror_diode dummy tap"),
-            ("pmos", "tap dummy inn_mirror_diode tap inn_mirror_output inn_mirror_output"
-                     " tap inn_mirror_diode dummy tap"),
-            ("pmos", "tap inp_mirror_diode_cascode tap inp_mirror_output_cascode"
-                     " tap inn_mirror_diode_cascode tap inn_mirror_output_cascode"
-                     " tap vbpc_low_diode tap vbnc_high_source vbnc_high_cascode tap"),
+                     " inn_return_diode_cascode inn_return_output_cascode tap"),
+            ("pmos", "tap dummy inp_mirror_diode inp_mirror_output inp_mirror_output inp_mirror_diode dummy tap"),
+            ("pmos", "tap dummy inn_mirror_diode inn_mirror_output inn_mirror_output inn_mirror_diode dummy"
+                     " inp_mirror_diode_cascode inp_mirror_output_cascode"
+                     " inn_mirror_diode_cascode inn_mirror_output_cascode tap"),
         ]),
         ("bias", [
-            ("resistor", "pin pin replica_resistor replica_resistor"
+            ("resistor", "pin pin"
                          " vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper vcm_upper"
                          " vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower vcm_lower"),
             ("nmos", "tap dummy ref_source vbp_sink vbpc_sink amplifier_tail dummy tap"
                      " ref_cascode vbp_sink_cascode vbpc_sink_cascode vbnc_diode start tap"),
-            ("nmos", "tap dummy amplifier_plus amplifier_minus tap amplifier_minus amplifier_plus dummy tap"),
+            ("nmos", "tap dummy amplifier_plus amplifier_minus amplifier_minus amplifier_plus dummy tap"),
             ("pmos", "tap vbp_source vbp_cascode vbpc_diode vbnc_source vbnc_cascode tap"
                      " dummy amplifier_diode amplifier_load amplifier_load amplifier_diode dummy tap"),
-            ("pmos", "tap dummy replica_source replica_source dummy tap"),
+            ("pmos", "tap dummy replica_source replica_source dummy replica_cascode replica_cascode dummy tap"),
         ]),
     ],
     [
-        ("coa_b.coa.out", OUTPUT_STAGE),
-        ("coa_b.coa.tr", [
-            ("resistor", "inp_diode_resistor inp_diode_resistor inp_diode_resistor inp_diode_resistor"
-                         " inp_diode_resistor inp_diode_resistor inp_diode_resistor inp_diode_resistor"
-                         " inp_output_resistor inp_output_resistor inp_output_resistor inp_output_resistor"
-                         " inp_output_resistor inp_output_resistor inp_output_resistor inp_output_resistor"),
-            ("resistor", "inn_diode_resistor inn_diode_resistor inn_diode_resistor inn_diode_resistor"
-                         " inn_diode_resistor inn_diode_resistor inn_diode_resistor inn_diode_resistor"
-                         " inn_output_resistor inn_output_resistor inn_output_resistor inn_output_resistor"
-                         " inn_output_resistor inn_output_resistor inn_output_resistor inn_output_resistor"),
-            ("resistor", "inn_return_diode_resistor inn_return_diode_resistor inn_return_diode_resistor"
-                         " inn_return_diode_resistor inn_return_diode_resistor inn_return_diode_resistor"
-                         " inn_return_diode_resistor inn_return_diode_resistor inn_return_diode_resistor"
-                         " inn_return_diode_resistor"
-                         " inn_return_output_resistor inn_return_output_resistor inn_return_output_resistor"
-                         " inn_return_output_resistor inn_return_output_resistor inn_return_output_resistor"
-                         " inn_return_output_resistor inn_return_output_resistor inn_return_output_resistor"
-                         " inn_return_output_resistor"),
-            ("resistor", "vbpc_low_resistor vbpc_low_resistor vbpc_low_resistor vbpc_low_resistor"
-                         " vbnc_high_resistor vbnc_high_resistor vbnc_high_resistor vbnc_high_resistor"
-                         " vbnc_high_resistor vbnc_high_resistor"),
-        ]),
+        ("coa_b.out", OUTPUT_STAGE),
     ],
 ]
 
