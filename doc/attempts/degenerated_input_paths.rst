@@ -34,3 +34,5 @@ Figures are from the schematic unless named, with ``signoff sim signoff/nitcur.t
      - 0.710 mA
 
 Result: the input paths fell from 1.42 to 0.35 uA, but the output arrays, untouched here, keep the filter at 1.53 uA, above the specification's 1.0 uA.
+
+This attempt is kept on the branch ``input`` of the project's repository and is not part of the landed design: its extracted core's operating points at -40 C and its transients ran past 20 minutes a run, so no whole sign-off run of it finished.
